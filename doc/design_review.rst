@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation on
+idealised pulses. The table keeps each finding, its severity, the fix and the
+run that covers it. Entries R9 and R10 were added when the first cut changed
+the lobe path, and C1 and C2 come from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering run
+   * - R1
+     - A 74 ps stage (fc = 1/(2d)) centres six rectangular lobes near 6.0 to
+       6.2 GHz and pins the code at 31 at slow_hot.
+     - breaks ``centre_frequency``
+     - Stage near 65 ps at code 16, set from the simulated pulse.
+     - ``top`` at every corner, ``trim_code_range``
+   * - R2
+     - Odd lobes through a NAND and an inverter lag even lobes through a NOR,
+       slice A conducts on both diagonals.
+     - breaks ``output_swing``
+     - Two complementary chains, every window from taps of one chain through
+       the same gates, boundaries within 5 ps.
+     - ``core`` (``lobe_width``, ``lobe_boundary``)
+   * - R3
+     - A truncating search on a 2:1 range ends 3 to 4.6 % low at fast.
+     - costs centre margin
+     - Range of at least 2.4 and ``TARGET_CYCLES`` raised by half a step.
+     - ``ring`` (``trim_range``), ``top`` at fast
+   * - R4
+     - Minimum gates on lobes 3 and 4 give a ratio sigma of 1.9 to 2.7 %.
+     - breaks ``ratio_mismatch``
+     - Long-L starving legs, separate instances for every trim bit.
+     - ``ratio``, 40 samples at slow
+   * - R5
+     - The ring stage driving the held node fights the hold through its
+       starving PMOS.
+     - costs power
+     - Series enable device in every delay cell, opened only in that stage.
+     - ``top`` (``average_power``), ``ring`` (``ring_startup``)
+   * - R6
+     - A 64,000-point transform takes tcllib's quadratic path.
+     - breaks every spectral row by time-out
+     - 65,536 points, two real windows per complex transform.
+     - measurement tests, ``top`` run time
+   * - R7
+     - A fault aimed at ``top`` reruns four long runs.
+     - breaks the CI time limit
+     - Faults aim at short benches only. ``top`` has ``minutes = 60``.
+     - ``.ci/run`` prints its duration
+   * - R8
+     - A divide-by-4 ``ring_div`` reaches 470 to 550 MHz at fast, code 31.
+     - costs logic timing margin
+     - Divide by 8 with ``div_state[2:0]``.
+     - ``ring`` (``ring_div_rate``)
+   * - R9
+     - A 65 ps lobe formed as a pulse shrinks in every later stage and in the
+       switch-gate load (1.05 mVpp at typical, ``ratio`` bench).
+     - breaks ``output_swing`` and ``function``
+     - Windows are formed by series switch pairs in the bridge, each gate driven
+       by a buffered tap edge, and the BPSK crossbar selects edges.
+     - ``ratio``, ``top``, ``core``
+   * - R10
+     - An unstarved delay cell already takes 59 ps at slow_hot, so 65 ps with a
+       2.4 range is out of reach there.
+     - breaks ``centre_frequency`` at slow and slow_hot
+     - None in the first cut. The stage delay and trim plan need revising
+       before the corners can close.
+     - ``top`` and ``ring`` at slow and slow_hot (pending)
+   * - C1
+     - An extracted core paired with a schematic ring makes K absorb the layout
+       wiring of the cell, which the silicon ring also has, and the centre can
+       reach 7.4 GHz.
+     - breaks ``centre_frequency`` on silicon
+     - When the core is drawn, the replica ring in every bench is built from
+       the extracted delay cell with its tap wiring, and K and
+       ``TARGET_CYCLES`` are taken from that pair.
+     - not built yet (pending ``layout_pulse_core``)
+   * - C2
+     - With the counted edge of ``ring_div`` undefined, counting rising edges
+       of a divider whose top bit rises at cycle 4 reads 172 cycles as 180.
+     - costs centre margin
+     - ``div_state`` counts up from 0 in a ripple counter, ``ring_div`` is
+       ``div_state[2]``, the logic counts its falling edges with the counter
+       held while ``ring_clear`` is high, and cycles are
+       8 x count + ``div_state``. The ring divider's input takes the stage whose
+       node is high while the ring is held, so releasing ``ring_clear`` makes
+       no edge.
+     - ``ring`` (``ring_count``)
