@@ -1,4 +1,4 @@
-pulse core at code 16, loaded by the crossbar and driver
+pulse core at the calibrated code, loaded by the crossbar and driver
 .include $ROOT/spice/pulse_core.spice
 .options method=trap reltol=1e-3
 
@@ -6,12 +6,13 @@ pulse core at code 16, loaded by the crossbar and driver
 vdd vdd 0 pwl(0 0 0.5n {vdd})
 vss vss 0 0
 
-* code 16 through the trim buffer
-vc4 code4 0 {vdd}
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
+* code through the trim buffer, set by the search below
+.param c4=1 c3=0 c2=0 c1=0 c0=0
+vc4 code4 0 {c4*vdd}
+vc3 code3 0 {c3*vdd}
+vc2 code2 0 {c2*vdd}
+vc1 code1 0 {c1*vdd}
+vc0 code0 0 {c0*vdd}
 xtrim code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + vdd vss trim_buffer
 
@@ -35,16 +36,50 @@ rant padp padn 100
 lant padp padn 4.72n
 cant padp padn 118f
 
-.tran 20p 7n uic
 
 .control
 set num_threads=1
-save vdd xdrv.dn_c_n1_gate xdrv.dn_c_n2_gate xdrv.up_b_n1_gate xdrv.up_b_n2_gate xdrv.dn_a_n1_gate xdrv.dn_a_n2_gate
-+ xdrv.up_a_n1_gate xdrv.up_a_n2_gate xdrv.dn_b_n1_gate xdrv.dn_b_n2_gate xdrv.up_c_n1_gate xdrv.up_c_n2_gate
-+ xdrv.dn_c_p1_gate xdrv.dn_c_p2_gate xdrv.up_b_p1_gate xdrv.up_b_p2_gate xdrv.dn_a_p1_gate xdrv.dn_a_p2_gate
-+ xdrv.up_a_p1_gate xdrv.up_a_p2_gate xdrv.dn_b_p1_gate xdrv.dn_b_p2_gate xdrv.up_c_p1_gate xdrv.up_c_p2_gate
-run
-let half = v(vdd)[length(v(vdd))-1]/2
+save vdd xcore.a1 xcore.a5 xdrv.dn_c_n1_gate xdrv.dn_c_n2_gate xdrv.up_b_n1_gate xdrv.up_b_n2_gate
++ xdrv.dn_a_n1_gate xdrv.dn_a_n2_gate xdrv.up_a_n1_gate xdrv.up_a_n2_gate xdrv.dn_b_n1_gate xdrv.dn_b_n2_gate
++ xdrv.up_c_n1_gate xdrv.up_c_n2_gate xdrv.dn_c_p1_gate xdrv.dn_c_p2_gate xdrv.up_b_p1_gate xdrv.up_b_p2_gate
++ xdrv.dn_a_p1_gate xdrv.dn_a_p2_gate xdrv.up_a_p1_gate xdrv.up_a_p2_gate xdrv.dn_b_p1_gate xdrv.dn_b_p2_gate
++ xdrv.up_c_p1_gate xdrv.up_c_p2_gate
+
+* the same search as the logic, on the chain's stage delay: the ring target of 170 cycles
+* in 160 ns is 1.0625 ghz, so 67.2 ps for each of its 14 edges
+set code = 0
+foreach bit 16 8 4 2 1 0
+  let trial = $code + $bit
+  let b4 = floor(trial/16)
+  let rest = trial - 16*b4
+  let b3 = floor(rest/8)
+  let rest = rest - 8*b3
+  let b2 = floor(rest/4)
+  let rest = rest - 4*b2
+  let b1 = floor(rest/2)
+  let b0 = rest - 2*b1
+  alterparam c4 = $&b4
+  alterparam c3 = $&b3
+  alterparam c2 = $&b2
+  alterparam c1 = $&b1
+  alterparam c0 = $&b0
+  reset
+  tran 20p 7n uic
+  let half = v(vdd)[length(v(vdd))-1]/2
+  meas tran first when v(xcore.a1)=$&half cross=1 from=5n
+  meas tran fifth when v(xcore.a5)=$&half cross=1 from=5n
+  let stage = (fifth - first)/4
+  if $bit > 0
+    if stage ge 67.2e-12
+      set code = $&trial
+    end
+  end
+end
+
+* the last run is at the chosen code
+echo "core_code = $code"
+let stage_ps = stage*1e12
+echo "stage_ps = $&stage_ps"
 
 * lobes 1 to 6 at the switch gates for tx_data high, second pulse after power-up
 meas tran nopen1 when v(xdrv.dn_c_n1_gate)=$&half rise=1 from=5n

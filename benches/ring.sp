@@ -51,8 +51,8 @@ foreach code 0 31 16
   let half = v(vdd)[length(v(vdd))-1]/2
   let low = v(vdd)[length(v(vdd))-1]/10
   meas tran start trig v(ring_en) val=$&half rise=1 targ v(xring.r1) val=$&low fall=1
-  meas tran ring_period trig v(xring.r1) val=$&half fall=3 targ v(xring.r1) val=$&half fall=13
-  let ring_ghz = 10/ring_period/1e9
+  meas tran ring_period trig v(xring.r1) val=$&half fall=2 targ v(xring.r1) val=$&half fall=7
+  let ring_ghz = 5/ring_period/1e9
   let div_mhz = ring_ghz*1e3/8
   echo "ring_div_mhz = $&div_mhz"
   set ring_ghz_$code = $&ring_ghz

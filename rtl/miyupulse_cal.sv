@@ -1,5 +1,5 @@
 module miyupulse_cal #(
-  parameter int TARGET_CYCLES = 170
+  parameter int TARGET_CYCLES = 174
 ) (
   input  logic       clk_ref,
   input  logic       rst_n,

@@ -35,13 +35,13 @@ C {opin.sym} -400 680 0 0 {name=p28 lab=edge_b6}
 C {iopin.sym} -400 720 0 0 {name=p29 lab=vdd}
 C {iopin.sym} -400 760 0 0 {name=p30 lab=vss}
 T {tap squarers, one small gate on every tap} -400 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPSa0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPSa0 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 0 {name=l1 sig_type=std_logic lab=a_sharp0}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 20 -330 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {starved taps are slow, so each is squared before it reaches the window switches} 60 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNSa0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNSa0 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l5 sig_type=std_logic lab=a_sharp0}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 20 -170 0 0 {name=l7 sig_type=std_logic lab=vss}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=edge_a0}
 C {lab_pin.sym} 20 230 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=MPSa1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=MPSa1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -270 0 0 {name=l21 sig_type=std_logic lab=a_sharp1}
 C {lab_pin.sym} 230 -300 0 0 {name=l22 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 270 -330 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 270 -300 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -200 0 0 {name=MNSa1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -200 0 0 {name=MNSa1 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -230 0 0 {name=l25 sig_type=std_logic lab=a_sharp1}
 C {lab_pin.sym} 230 -200 0 0 {name=l26 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 270 -170 0 0 {name=l27 sig_type=std_logic lab=vss}
@@ -87,12 +87,12 @@ C {lab_pin.sym} 230 200 0 0 {name=l38 sig_type=std_logic lab=edge_a1}
 C {lab_pin.sym} 270 230 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 270 200 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {dummy gate load} 310 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MPSa2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MPSa2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 0 {name=l41 sig_type=std_logic lab=a_sharp2}
 C {lab_pin.sym} 480 -300 0 0 {name=l42 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 520 -330 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -300 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=MNSa2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=MNSa2 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 0 {name=l45 sig_type=std_logic lab=a_sharp2}
 C {lab_pin.sym} 480 -200 0 0 {name=l46 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 520 -170 0 0 {name=l47 sig_type=std_logic lab=vss}
@@ -112,12 +112,12 @@ C {lab_pin.sym} 520 170 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 200 0 0 {name=l58 sig_type=std_logic lab=edge_a2}
 C {lab_pin.sym} 520 230 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 200 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=MPSa3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=MPSa3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 -270 0 0 {name=l61 sig_type=std_logic lab=a_sharp3}
 C {lab_pin.sym} 730 -300 0 0 {name=l62 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 770 -330 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 770 -300 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -200 0 0 {name=MNSa3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -200 0 0 {name=MNSa3 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -230 0 0 {name=l65 sig_type=std_logic lab=a_sharp3}
 C {lab_pin.sym} 730 -200 0 0 {name=l66 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 770 -170 0 0 {name=l67 sig_type=std_logic lab=vss}
@@ -133,12 +133,12 @@ C {lab_pin.sym} 770 70 0 0 {name=l73 sig_type=std_logic lab=edge_a3}
 C {lab_pin.sym} 730 100 0 0 {name=l74 sig_type=std_logic lab=a_sharp3}
 C {lab_pin.sym} 770 130 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 770 100 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPSa4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPSa4 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -270 0 0 {name=l77 sig_type=std_logic lab=a_sharp4}
 C {lab_pin.sym} 980 -300 0 0 {name=l78 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 1020 -330 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -300 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MNSa4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MNSa4 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 0 {name=l81 sig_type=std_logic lab=a_sharp4}
 C {lab_pin.sym} 980 -200 0 0 {name=l82 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 1020 -170 0 0 {name=l83 sig_type=std_logic lab=vss}
@@ -153,12 +153,12 @@ C {lab_pin.sym} 1020 70 0 0 {name=l89 sig_type=std_logic lab=edge_a4}
 C {lab_pin.sym} 980 100 0 0 {name=l90 sig_type=std_logic lab=a_sharp4}
 C {lab_pin.sym} 1020 130 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 100 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -300 0 0 {name=MPSa5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -300 0 0 {name=MPSa5 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -270 0 0 {name=l93 sig_type=std_logic lab=a_sharp5}
 C {lab_pin.sym} 1230 -300 0 0 {name=l94 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 1270 -330 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1270 -300 0 0 {name=l96 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -200 0 0 {name=MNSa5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -200 0 0 {name=MNSa5 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 -230 0 0 {name=l97 sig_type=std_logic lab=a_sharp5}
 C {lab_pin.sym} 1230 -200 0 0 {name=l98 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 1270 -170 0 0 {name=l99 sig_type=std_logic lab=vss}
@@ -178,12 +178,12 @@ C {lab_pin.sym} 1270 170 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1230 200 0 0 {name=l110 sig_type=std_logic lab=edge_a5}
 C {lab_pin.sym} 1270 230 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 200 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MPSa6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MPSa6 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -270 0 0 {name=l113 sig_type=std_logic lab=a_sharp6}
 C {lab_pin.sym} 1480 -300 0 0 {name=l114 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 1520 -330 0 0 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -300 0 0 {name=l116 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MNSa6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MNSa6 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 0 {name=l117 sig_type=std_logic lab=a_sharp6}
 C {lab_pin.sym} 1480 -200 0 0 {name=l118 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 1520 -170 0 0 {name=l119 sig_type=std_logic lab=vss}
@@ -203,12 +203,12 @@ C {lab_pin.sym} 1520 170 0 0 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 200 0 0 {name=l130 sig_type=std_logic lab=edge_a6}
 C {lab_pin.sym} 1520 230 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 200 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -300 0 0 {name=MPSb0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -300 0 0 {name=MPSb0 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -270 0 0 {name=l133 sig_type=std_logic lab=b_sharp0}
 C {lab_pin.sym} 1730 -300 0 0 {name=l134 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1770 -330 0 0 {name=l135 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1770 -300 0 0 {name=l136 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -200 0 0 {name=MNSb0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -200 0 0 {name=MNSb0 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -230 0 0 {name=l137 sig_type=std_logic lab=b_sharp0}
 C {lab_pin.sym} 1730 -200 0 0 {name=l138 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1770 -170 0 0 {name=l139 sig_type=std_logic lab=vss}
@@ -228,12 +228,12 @@ C {lab_pin.sym} 1770 170 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1730 200 0 0 {name=l150 sig_type=std_logic lab=edge_b0}
 C {lab_pin.sym} 1770 230 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1770 200 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MPSb1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MPSb1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -270 0 0 {name=l153 sig_type=std_logic lab=b_sharp1}
 C {lab_pin.sym} 1980 -300 0 0 {name=l154 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 2020 -330 0 0 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 -300 0 0 {name=l156 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MNSb1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MNSb1 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 0 {name=l157 sig_type=std_logic lab=b_sharp1}
 C {lab_pin.sym} 1980 -200 0 0 {name=l158 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 2020 -170 0 0 {name=l159 sig_type=std_logic lab=vss}
@@ -253,12 +253,12 @@ C {lab_pin.sym} 2020 170 0 0 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 200 0 0 {name=l170 sig_type=std_logic lab=edge_b1}
 C {lab_pin.sym} 2020 230 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 200 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -300 0 0 {name=MPSb2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -300 0 0 {name=MPSb2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 -270 0 0 {name=l173 sig_type=std_logic lab=b_sharp2}
 C {lab_pin.sym} 2230 -300 0 0 {name=l174 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2270 -330 0 0 {name=l175 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2270 -300 0 0 {name=l176 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -200 0 0 {name=MNSb2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -200 0 0 {name=MNSb2 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 -230 0 0 {name=l177 sig_type=std_logic lab=b_sharp2}
 C {lab_pin.sym} 2230 -200 0 0 {name=l178 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2270 -170 0 0 {name=l179 sig_type=std_logic lab=vss}
@@ -273,12 +273,12 @@ C {lab_pin.sym} 2270 70 0 0 {name=l185 sig_type=std_logic lab=edge_b2}
 C {lab_pin.sym} 2230 100 0 0 {name=l186 sig_type=std_logic lab=b_sharp2}
 C {lab_pin.sym} 2270 130 0 0 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2270 100 0 0 {name=l188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -300 0 0 {name=MPSb3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -300 0 0 {name=MPSb3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -270 0 0 {name=l189 sig_type=std_logic lab=b_sharp3}
 C {lab_pin.sym} 2480 -300 0 0 {name=l190 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 2520 -330 0 0 {name=l191 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2520 -300 0 0 {name=l192 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -200 0 0 {name=MNSb3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -200 0 0 {name=MNSb3 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -230 0 0 {name=l193 sig_type=std_logic lab=b_sharp3}
 C {lab_pin.sym} 2480 -200 0 0 {name=l194 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 2520 -170 0 0 {name=l195 sig_type=std_logic lab=vss}
@@ -293,12 +293,12 @@ C {lab_pin.sym} 2520 70 0 0 {name=l201 sig_type=std_logic lab=edge_b3}
 C {lab_pin.sym} 2480 100 0 0 {name=l202 sig_type=std_logic lab=b_sharp3}
 C {lab_pin.sym} 2520 130 0 0 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 100 0 0 {name=l204 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2750 -300 0 0 {name=MPSb4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 -300 0 0 {name=MPSb4 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2770 -270 0 0 {name=l205 sig_type=std_logic lab=b_sharp4}
 C {lab_pin.sym} 2730 -300 0 0 {name=l206 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 2770 -330 0 0 {name=l207 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2770 -300 0 0 {name=l208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 -200 0 0 {name=MNSb4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 -200 0 0 {name=MNSb4 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2770 -230 0 0 {name=l209 sig_type=std_logic lab=b_sharp4}
 C {lab_pin.sym} 2730 -200 0 0 {name=l210 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 2770 -170 0 0 {name=l211 sig_type=std_logic lab=vss}
@@ -318,12 +318,12 @@ C {lab_pin.sym} 2770 170 0 0 {name=l221 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2730 200 0 0 {name=l222 sig_type=std_logic lab=edge_b4}
 C {lab_pin.sym} 2770 230 0 0 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2770 200 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=MPSb5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=MPSb5 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -270 0 0 {name=l225 sig_type=std_logic lab=b_sharp5}
 C {lab_pin.sym} 2980 -300 0 0 {name=l226 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 3020 -330 0 0 {name=l227 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3020 -300 0 0 {name=l228 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -200 0 0 {name=MNSb5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -200 0 0 {name=MNSb5 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 0 {name=l229 sig_type=std_logic lab=b_sharp5}
 C {lab_pin.sym} 2980 -200 0 0 {name=l230 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 3020 -170 0 0 {name=l231 sig_type=std_logic lab=vss}
@@ -343,12 +343,12 @@ C {lab_pin.sym} 3020 170 0 0 {name=l241 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2980 200 0 0 {name=l242 sig_type=std_logic lab=edge_b5}
 C {lab_pin.sym} 3020 230 0 0 {name=l243 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 200 0 0 {name=l244 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -300 0 0 {name=MPSb6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -300 0 0 {name=MPSb6 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3270 -270 0 0 {name=l245 sig_type=std_logic lab=b_sharp6}
 C {lab_pin.sym} 3230 -300 0 0 {name=l246 sig_type=std_logic lab=b6}
 C {lab_pin.sym} 3270 -330 0 0 {name=l247 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3270 -300 0 0 {name=l248 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3250 -200 0 0 {name=MNSb6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 -200 0 0 {name=MNSb6 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3270 -230 0 0 {name=l249 sig_type=std_logic lab=b_sharp6}
 C {lab_pin.sym} 3230 -200 0 0 {name=l250 sig_type=std_logic lab=b6}
 C {lab_pin.sym} 3270 -170 0 0 {name=l251 sig_type=std_logic lab=vss}
