@@ -4,7 +4,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 CELLS := delay_cell input_stage pulse_former bpsk_crossbar tx_driver ring_divider trim_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists sim test plots clean
 
 all: netlists cosim
 
@@ -40,3 +40,9 @@ test: all
 	echo "open rows (signoff/pending):"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; \
 	echo "test: $$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
+
+# datasheet curves from the top run of make sim; needs gnuplot
+plots:
+	tclsh tools/plot_pulse.tcl -wave build/signoff/miyupulse.sim.top/spec/top/typical/top_wave.txt \
+	  -start 1001e-9 -period 4e-9 -out build/plots
+	cp build/plots/pulse.png build/plots/spectrum.png doc/

@@ -52,8 +52,8 @@ set num_threads=1
 save vdd xring.r1 padp padn
 run
 let half = v(vdd)[length(v(vdd))-1]/2
-meas tran ring_period trig v(xring.r1) val=$&half fall=2 targ v(xring.r1) val=$&half fall=8
-let ring_ghz = 6/ring_period/1e9
+meas tran ring_period trig v(xring.r1) val=$&half fall=2 targ v(xring.r1) val=$&half fall=6
+let ring_ghz = 4/ring_period/1e9
 echo "ring_ghz = $&ring_ghz"
 echo "$&ring_ghz" > ring_ghz.txt
 let vdiff = v(padp) - v(padn)
