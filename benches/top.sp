@@ -5,7 +5,8 @@ miyupulse whole circuit: reset, calibration, eight bpsk symbols
 .include $ROOT/spice/miyupulse.spice
 .options method=trap reltol=1e-3
 
-* supply ramped from zero, so no operating point is solved first
+* supply ramped from zero, so no operating point is solved first; the bridges start
+* undefined, so cal_done can pulse during the ramp and its last rise is the one measured
 vdd vdd 0 pwl(0 0 0.5n {vdd})
 vss vss 0 0
 
@@ -38,7 +39,7 @@ set num_threads=1
 save vdd rst_n cal_done padp padn trim4 trim3 trim2 trim1 trim0 vdd#branch
 run
 let half = v(vdd)[length(v(vdd))-1]/2
-meas tran cal_time trig v(rst_n) val=$&half rise=1 targ v(cal_done) val=$&half rise=1
+meas tran cal_time trig v(rst_n) val=$&half rise=1 targ v(cal_done) val=$&half rise=last
 meas tran supply_current avg i(vdd) from=1001n to=1033n
 meas tran trim_4 find v(trim4) at=1030n
 meas tran trim_3 find v(trim3) at=1030n

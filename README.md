@@ -39,7 +39,23 @@ This is a first cut. Every block is transistors and the whole circuit calibrates
 
 ## Results
 
-RESULTS_TABLE
+Schematic netlists with the kit's sg13_lv models, junction areas and estimated wire loads; no layout is extracted yet. Every figure comes from `signoff run signoff/miyupulse.toml`, bench `top` unless named, and the datasheet (`doc/datasheet.rst`) gives the other corners.
+
+| row | limit | typical | slow | fast | slow_hot |
+|---|---|---|---|---|---|
+| centre frequency, GHz | 6.3 to 7.2 | 6.69 to 6.88 | 4.95 to 5.17 | 6.50 to 6.64 | 4.93 to 4.98 |
+| -10 dB band, GHz | 3.1 to 10.6, span 2.0 | 3.61 to 9.88, span 5.95 to 6.26 | 2.48 to 7.68, span 4.75 to 5.06 | 3.79 to 9.49, span 5.39 to 5.71 | 2.51 to 7.45, span 4.49 to 4.94 |
+| differential swing, mVpp | 200 | 279 | 170 | 493 | 158 |
+| 0/180 correlation | -0.9 | -0.977 | -0.976 | -0.983 | -0.976 |
+| symbols read wrong | 0 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
+| calibration time, ns | 1000 | 928 | -36.7 (see below) | 928 | 928 |
+| trim code | 2 to 29 | 20 | 31 | 4 | 31 |
+| average power, mW | 5 (typical) | 0.97 | | | |
+| energy per pulse, pJ (stretch) | 10 | 3.9 | | | |
+| ratio sigma/mean at code 16 (`ratio`, 40 samples) | 2 % (slow) | | 7.0 % | | |
+| ring start, ns (`ring`) | 1 | 0.32 | 0.45 | 0.22 | 0.48 |
+
+Typical and fast meet every row of the specification. Slow and slow_hot end the search on code 31 with the stage still near 90 ps, so their centre frequency, lower band edge and swing are out, and the mismatch row is out at slow. `signoff/pending` gives each open row. In the recorded run the slow corner measured -36.7 ns for the calibration time, because `cal_done` pulsed during the supply ramp while the bridges were still undefined; the bench now measures the last rise of `cal_done`, which the other corners put at 928 ns.
 
 ## Ports
 
@@ -62,7 +78,7 @@ Each lobe is a window between the transitions of two adjacent taps of one chain 
 
 The calibration runs after every release of `rst_n`. A two-stage synchroniser is followed by five bit decisions of 18 `clk_ref` cycles each: one cycle with the trial code applied and the divider cleared, 16 cycles with the ring running, and one cycle to read the count with the ring stopped. The ring divider counts ring cycles up from zero, `ring_div` is its top bit, and the logic counts the falling edges of `ring_div`, so the cycles in a window are 8 x count + `div_state`. A bit is cleared when the window holds more cycles than `TARGET_CYCLES`. The code is then held with `cal_done` and `tx_en` high, 93 cycles after release.
 
-`TARGET_CYCLES = round(160 ns x 6.75 GHz / K) + 2`, where K is the ratio of pulse centre to ring frequency at code 16 from the `ratio` bench at typical, and the two counts raise the target by half a trim step because the search truncates. TARGET_LINE
+`TARGET_CYCLES = round(160 ns x 6.75 GHz / K) + 2`, where K is the ratio of pulse centre to ring frequency at code 16 from the `ratio` bench at typical, and the two counts raise the target by half a trim step because the search truncates. K was 6.29 at typical (`ratio`, code 16), which gives `TARGET_CYCLES = 174`.
 
 ## Building and testing
 
