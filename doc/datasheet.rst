@@ -39,7 +39,77 @@ Corners
 Pulse after calibration
 -----------------------
 
-TOP_TABLE
+From the ``top`` bench: reset released at 37 ns, calibration, then eight
+symbols (1 0 1 1 0 0 1 0) at 250 MHz from 1001 ns. Ranges run over the eight
+pulses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typical
+     - slow
+     - fast
+     - slow_hot
+   * - calibration time, ns
+     - 1000
+     - 928
+     - -36.7 (see below)
+     - 928
+     - 928
+   * - trim code
+     - 2 to 29
+     - 20
+     - 31
+     - 4
+     - 31
+   * - centre frequency, GHz
+     - 6.3 to 7.2
+     - 6.69 to 6.88
+     - 4.95 to 5.17
+     - 6.50 to 6.64
+     - 4.93 to 4.98
+   * - lower -10 dB edge, GHz
+     - 3.1
+     - 3.61 to 3.89
+     - 2.48 to 2.66
+     - 3.79 to 3.93
+     - 2.51 to 2.69
+   * - upper -10 dB edge, GHz
+     - 10.6
+     - 9.66 to 9.88
+     - 7.32 to 7.68
+     - 9.20 to 9.49
+     - 7.18 to 7.45
+   * - -10 dB span, GHz
+     - 2.0
+     - 5.95 to 6.26
+     - 4.75 to 5.06
+     - 5.39 to 5.71
+     - 4.49 to 4.94
+   * - swing across 100 ohm, mVpp
+     - 200
+     - 279
+     - 170
+     - 493
+     - 158
+   * - 0/180 correlation, worst pair
+     - -0.9
+     - -0.977
+     - -0.976
+     - -0.983
+     - -0.976
+   * - symbols read wrong
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The slow calibration time of the recorded run is the first rise of
+``cal_done`` during the supply ramp, when the output bridges of the logic are
+still undefined. The bench now measures its last rise.
 
 The pulse and its energy spectrum at typical, from the ``top`` bench
 (``make sim``, then ``make plots``, which runs ``tools/plot_pulse.tcl`` and
@@ -127,11 +197,16 @@ From the ``core`` bench at the code it finds, ``tx_data`` high:
 Mismatch
 --------
 
-The ``ratio`` bench at slow, code 16, 40 samples, gives a sigma/mean of 7.0 %
-for pulse centre over ring frequency (38 samples measured, two lost to a
-measurement window later lengthened). The specification asks for 2 %.
+The ``ratio`` bench at slow, code 16, gives a sigma/mean of 7.0 % for pulse
+centre over ring frequency in 38 of its 40 samples. The other two rang too
+slowly for the ring measurement of the recorded run, which now spans four ring
+periods instead of six. The specification asks for 2 %.
 
 Power
 -----
 
-POWER_LINE
+Supply power over the eight symbol periods after calibration, ring stopped,
+from the ``top`` bench: 0.97 mW at typical (limit 5 mW), 0.75 mW at slow and
+slow_hot and 1.30 mW at fast, or 3.9 pJ per pulse at typical (stretch limit
+10 pJ). The logic's own power is outside these figures because it is
+co-simulated through ``d_cosim``; no flow estimate exists yet.

@@ -61,9 +61,9 @@ With no starving at all, a delay cell driving the next cell and a window input
 takes 37 ps at typical and 59 ps at slow_hot (sizing deck, core 2.4/4.8 um,
 enable 8/16 um), and a plain fanout-1 inverter takes 30 ps and 48.5 ps. A 65 ps
 stage with a trim range of 2.4 needs the unstarved part near 25 ps at typical.
-At slow and slow_hot the first cut reaches only 88 to 98 ps at code 31 in the
-sizing deck, so the calibrated centre frequency cannot reach 6.3 GHz there. This
-is a limit of the plan's stage delay in this kit, not of the search.
+At slow and slow_hot the first cut reaches only 88 and 91 ps at code 31
+(``core``), so the calibrated centre frequency stays near 5 GHz there (``top``).
+This is a limit of the plan's stage delay in this kit, not of the search.
 
 Netlist and simulator traps
 ---------------------------
@@ -82,3 +82,48 @@ Netlist and simulator traps
 - ``d_cosim`` defaults to a 1 ns output delay. It is set to 20 ps.
 - ``wrdata`` prints 9 significant digits by default, which repeats time points
   near 1 us. The benches set ``numdgt=12``.
+
+Trim range short of 2.4
+-----------------------
+
+With a base leg of four units the ring ran 2.35 times faster at code 31 than at
+code 0 (``ring``, typical), under the 2.4 of the plan. A base leg of three units
+at a slightly shorter starving length (0.43 um) gives 2.65 to 2.78 over the
+corners (``ring``, every corner).
+
+Operating point lost under mismatch
+-----------------------------------
+
+Five of 40 mismatch samples of the ``ratio`` bench at slow stopped with
+"Transient op failed, timestep too small" after gmin and source stepping had
+both failed. Every bench now ramps the supply from zero in 0.5 ns and starts
+the transient from that state (``uic``), which is also what the circuit sees at
+power-up. All 40 samples then ran.
+
+A power-up pulse taken for the end of calibration
+-------------------------------------------------
+
+At slow the ``top`` bench gave a calibration time of -36.7 ns. The output
+bridges of the co-simulated logic are undefined during the supply ramp and sit
+at vdd/2, so ``cal_done`` pulsed before ``rst_n`` was released and the measure
+took that first rise. The bench now measures the last rise of ``cal_done``.
+
+Ring too slow for its measurement window
+----------------------------------------
+
+The ring and ratio benches measured the ring period over ten and six periods.
+At slow and slow_hot the ring at code 0, and at code 16 in two mismatch
+samples, did not complete them in the simulated time, so the run gave no value.
+The ring bench now spans five periods and the ratio bench four.
+
+Run time of the whole circuit
+-----------------------------
+
+The ``top`` bench took 45 to 77 CPU minutes a corner (slow 45, typical 59, fast
+77, recorded full run), against a plan of 15. The roughly 920 PSP devices cost
+24 ms a time step with the ring stopped and about 50 ms while it runs, and the
+five 160 ns windows need about 60 time steps a nanosecond. Trapezoidal
+integration at a relative tolerance of 1e-3 and a 20 ps step limit are used in
+every bench, so that K from the ``ratio`` bench and the count in ``top`` come
+from the same numerics. A 2 ps step with gear integration moved the ring
+frequency by 0.3 %. The bench has ``minutes = 100``.

@@ -87,6 +87,7 @@ The project needs the machine's chip tools on the PATH (ngspice 45 with `vlnggen
 | command | what it does |
 |---|---|
 | `make sim` | netlists the cells, builds the co-simulated logic, and runs `top` at typical through `signoff sim` |
+| `make plots` | redraws `doc/pulse.png` and `doc/spectrum.png` from the `top` run of `make sim` with `tools/plot_pulse.tcl` and gnuplot |
 | `make test` | builds everything, runs the Tcl measurement tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with an `N passed, N failed` line |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
