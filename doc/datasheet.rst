@@ -111,9 +111,9 @@ The slow calibration time of the recorded run is the first rise of
 ``cal_done`` during the supply ramp, when the output bridges of the logic are
 still undefined. The bench now measures its last rise.
 
-The pulse and its energy spectrum at typical, from the ``top`` bench
-(``make sim``, then ``make plots``, which runs ``tools/plot_pulse.tcl`` and
-gnuplot on the first two symbols):
+The pulse and its energy spectrum at typical, drawn by ``tools/plot_pulse.tcl``
+and gnuplot from the first two symbols of the recorded ``top`` run at typical
+(``make plots`` redraws them from the run of ``make sim``):
 
 .. image:: pulse.png
 

@@ -101,6 +101,6 @@ The project needs the machine's chip tools on the PATH (ngspice 45 with `vlnggen
 | `rtl/` | `miyupulse_cal.sv`, its co-simulation wrapper and the `vlnggen` rule |
 | `benches/` | `top`, `ratio`, `ring` and `core` decks |
 | `tools/` | spectrum, correlation and polarity measurement of ngspice `wrdata` output |
-| `tests/` | tcltest tests of the measurement, with their inputs in `tests/cases/` |
+| `tests/` | tcltest tests of the measurement; the waveform files in `tests/cases/` are written by `tests/cases/make_cases.tcl` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet with its two plots (written by `tools/plot_pulse.tcl`), design review table and design notes |
