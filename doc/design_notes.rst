@@ -127,3 +127,13 @@ integration at a relative tolerance of 1e-3 and a 20 ps step limit are used in
 every bench, so that K from the ``ratio`` bench and the count in ``top`` come
 from the same numerics. A 2 ps step with gear integration moved the ring
 frequency by 0.3 %. The bench has ``minutes = 100``.
+
+Ring loads left unequal
+-----------------------
+
+When the window NORs gave way to tap squarers, the divider's input stayed a
+NOR2 with 1.6 um of gate on ring node ``r1``, against the 1.45 um squarer on
+every other node, and the hold device adds its drain to ``r7`` alone. Both make
+the ring slightly slower than seven chain stages. The ratio K absorbs the
+difference at typical, so the centre frequency is not moved by it, but it is a
+corner and mismatch term of K that the next revision should remove.

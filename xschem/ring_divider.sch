@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=in_m}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ring_clear}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {same input as a window gate, so the ring stage sees a tap load} 60 -10 0 0 0.2 0.2 {}
+T {input near a tap squarer, 1.6 um of gate against 1.45 um} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPINa l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 sig_type=std_logic lab=clock0}
 C {lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=ring}
