@@ -197,10 +197,11 @@ From the ``core`` bench at the code it finds, ``tx_data`` high:
 Mismatch
 --------
 
-The ``ratio`` bench at slow, code 16, gives a sigma/mean of 7.0 % for pulse
-centre over ring frequency in 38 of its 40 samples. The other two rang too
-slowly for the ring measurement of the recorded run, which now spans four ring
-periods instead of six. The specification asks for 2 %.
+The ``ratio`` bench at slow, code 16, gives a sigma/mean of 7.5 % for pulse
+centre over ring frequency over its 40 samples, with a mean of 6.62 (run of
+``.ci/run`` on a clean clone). In the recorded run two samples rang too slowly
+for a six-period ring measurement and the other 38 gave 7.0 %; the bench now
+spans four periods. The specification asks for 2 %.
 
 Power
 -----
