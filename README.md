@@ -55,7 +55,7 @@ Schematic netlists with the kit's sg13_lv models, junction areas and estimated w
 | ratio sigma/mean at code 16 (`ratio`, 40 samples, clean-clone run) | 2 % (slow) | | 7.5 % | | |
 | ring start, ns (`ring`) | 1 | 0.32 | 0.45 | 0.22 | 0.48 |
 
-Typical and fast meet every row of the specification. Slow and slow_hot end the search on code 31 with the stage still near 90 ps, so their centre frequency, lower band edge and swing are out, and the mismatch row is out at slow. `signoff/pending` gives each open row. In the recorded run the slow corner measured -36.7 ns for the calibration time, because `cal_done` pulsed during the supply ramp while the bridges were still undefined; the bench now measures the last rise of `cal_done`, which the other corners put at 928 ns.
+Typical and fast meet every row of the specification. Slow and slow_hot end the search on code 31 with the stage still near 90 ps, so their centre frequency, lower band edge and swing are out, and the mismatch row is out at slow. `signoff/pending` gives each open row. In the recorded run the slow corner measured -36.7 ns for the calibration time, because `cal_done` pulsed during the supply ramp while the bridges were still undefined. The bench now measures the last rise of `cal_done`, which the other corners put at 928 ns.
 
 ## Ports
 
@@ -63,16 +63,16 @@ Typical and fast meet every row of the specification. Slow and slow_hot end the 
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 | `clk_ref` | in | 100 MHz calibration reference |
-| `rst_n` | in | active low; calibration starts at release |
+| `rst_n` | in | active low, calibration starts at release |
 | `tx_clk` | in | 250 MHz pulse clock, one pulse per rising edge |
-| `tx_data` | in | 1 sends 0 degrees, 0 sends 180 degrees; set up before the rising edge of `tx_clk` |
+| `tx_data` | in | 1 sends 0 degrees and 0 sends 180 degrees, set up before the rising edge of `tx_clk` |
 | `padp`, `padn` | out | differential pads into 100 ohm |
 | `cal_done` | out | high while the calibrated code is held |
 | `trim[4:0]` | out | held code, for a receiver chain that reuses it as its template |
 
 ## Operation
 
-A rising edge of `tx_clk` passes the input stage when `tx_en` is high. The `tx_en` latch is open while `tx_clk` is low, so enabling or disabling never cuts a pulse. The input stage launches chain a with the true edge and chain b with the complement, and the taps `a0` to `a6` and `b0` to `b6` follow one stage delay apart. Every tap drives one small squarer in `pulse_former`, so every stage, and every stage of the replica ring, has the same load.
+A rising edge of `tx_clk` passes the input stage when `tx_en` is high. The `tx_en` latch is open while `tx_clk` is low, so enabling or disabling never cuts a pulse. The input stage launches chain a with the true edge and chain b with the complement, and the taps `a0` to `a6` and `b0` to `b6` follow one stage delay apart. Every tap drives one small squarer in `pulse_former`, and every replica ring stage drives the same squarer, except the stage that feeds the divider, whose input gate is about 10 % larger.
 
 Each lobe is a window between the transitions of two adjacent taps of one chain (odd lobes on chain b, even lobes on chain a). The window is formed in the output bridge by a series pair of switches whose gates follow the two tap edges, three inverters to the NMOS gates and two to the PMOS gates. A 65 ps lobe formed as a pulse earlier in the path did not survive the gain stages, so the path carries edges until the switch gates. The BPSK crossbar selects, for each bridge diagonal of each weight class, the edges of the positive or the negative lobe. Its select is held by a `tx_data` latch open while `tx_clk` is low, so both polarities pass exactly one pass gate of the same size. The three slices carry weights 1, 0.44 and 0.06 for lobes 3 and 4, 2 and 5, and 1 and 6. The falling edge of `tx_clk` passes the chains with every window closed.
 
