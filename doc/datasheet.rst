@@ -5,7 +5,7 @@ miyupulse sends one fifth-derivative Gaussian pulse, centred near 6.75 GHz,
 for each rising edge of ``tx_clk``, with BPSK set by ``tx_data``, and trims its
 stage delay against a replica ring after every reset. All figures below are
 from ngspice on the schematic netlists with the kit's sg13_lv models, junction
-areas and estimated wire loads; no layout has been extracted yet. Each figure
+areas and estimated wire loads, and no layout has been extracted yet. Each figure
 names its bench and corner, and the runs are those of ``signoff run
 signoff/miyupulse.toml`` recorded in ``build/signoff/miyupulse``.
 
@@ -200,7 +200,7 @@ Mismatch
 The ``ratio`` bench at slow, code 16, gives a sigma/mean of 7.5 % for pulse
 centre over ring frequency over its 40 samples, with a mean of 6.62 (run of
 ``.ci/run`` on a clean clone). In the recorded run two samples rang too slowly
-for a six-period ring measurement and the other 38 gave 7.0 %; the bench now
+for a six-period ring measurement and the other 38 gave 7.0 %. The bench now
 spans four periods. The specification asks for 2 %.
 
 Power
@@ -210,4 +210,4 @@ Supply power over the eight symbol periods after calibration, ring stopped,
 from the ``top`` bench: 0.97 mW at typical (limit 5 mW), 0.75 mW at slow and
 slow_hot and 1.30 mW at fast, or 3.9 pJ per pulse at typical (stretch limit
 10 pJ). The logic's own power is outside these figures because it is
-co-simulated through ``d_cosim``; no flow estimate exists yet.
+co-simulated through ``d_cosim``, and no flow estimate exists yet.

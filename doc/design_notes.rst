@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while building the first cut, with its cause and fix.
-Figures name the run that made them; all runs are schematic, typical corner, unless stated.
+Figures name the run that made them. All runs are schematic and at the typical corner unless stated.
 
 Starved taps too slow for a NOR window
 --------------------------------------

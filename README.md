@@ -39,7 +39,7 @@ This is a first cut. Every block is transistors and the whole circuit calibrates
 
 ## Results
 
-Schematic netlists with the kit's sg13_lv models, junction areas and estimated wire loads; no layout is extracted yet. Every figure comes from `signoff run signoff/miyupulse.toml`, bench `top` unless named, and the datasheet (`doc/datasheet.rst`) gives the other corners.
+Schematic netlists with the kit's sg13_lv models, junction areas and estimated wire loads, and no layout is extracted yet. Every figure comes from `signoff run signoff/miyupulse.toml`, bench `top` unless named, and the datasheet (`doc/datasheet.rst`) gives the other corners.
 
 | row | limit | typical | slow | fast | slow_hot |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The project needs the machine's chip tools on the PATH (ngspice 45 with `vlnggen
 | `make plots` | redraws `doc/pulse.png` and `doc/spectrum.png` from the `top` run of `make sim` with `tools/plot_pulse.tcl` and gnuplot |
 | `make test` | builds everything, runs the Tcl measurement tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with an `N passed, N failed` line |
 
-`.ci/run` installs the Debian packages it uses and calls `make test`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
+`.ci/run` installs the Debian packages it uses and calls `make test`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Files
 
