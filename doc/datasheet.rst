@@ -55,7 +55,7 @@ pulses.
    * - calibration time, ns
      - 1000
      - 928
-     - -36.7 (see below)
+     - 928 (see below)
      - 928
      - 928
    * - trim code
@@ -107,9 +107,10 @@ pulses.
      - 0
      - 0
 
-The slow calibration time of the recorded run is the first rise of
-``cal_done`` during the supply ramp, when the output bridges of the logic are
-still undefined. The bench now measures its last rise.
+At slow the recorded run measured -36.7 ns, the first rise of ``cal_done``
+during the supply ramp, when the output bridges of the logic are still
+undefined. The bench now measures its last rise, and the slow figure above is
+from the run of ``.ci/run`` on a clean clone.
 
 The pulse and its energy spectrum at typical, drawn by ``tools/plot_pulse.tcl``
 and gnuplot from the first two symbols of the recorded ``top`` run at typical

@@ -48,14 +48,14 @@ Schematic netlists with the kit's sg13_lv models, junction areas and estimated w
 | differential swing, mVpp | 200 | 279 | 170 | 493 | 158 |
 | 0/180 correlation | -0.9 | -0.977 | -0.976 | -0.983 | -0.976 |
 | symbols read wrong | 0 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
-| calibration time, ns | 1000 | 928 | -36.7 (see below) | 928 | 928 |
+| calibration time, ns | 1000 | 928 | 928 (clean-clone run, see below) | 928 | 928 |
 | trim code | 2 to 29 | 20 | 31 | 4 | 31 |
 | average power, mW | 5 (typical) | 0.97 | | | |
 | energy per pulse, pJ (stretch) | 10 | 3.9 | | | |
 | ratio sigma/mean at code 16 (`ratio`, 40 samples, clean-clone run) | 2 % (slow) | | 7.5 % | | |
 | ring start, ns (`ring`) | 1 | 0.32 | 0.45 | 0.22 | 0.48 |
 
-Typical and fast meet every row of the specification. Slow and slow_hot end the search on code 31 with the stage still near 90 ps, so their centre frequency, lower band edge and swing are out, and the mismatch row is out at slow. `signoff/pending` gives each open row. In the recorded run the slow corner measured -36.7 ns for the calibration time, because `cal_done` pulsed during the supply ramp while the bridges were still undefined. The bench now measures the last rise of `cal_done`, which the other corners put at 928 ns.
+Typical and fast meet every row of the specification. Slow and slow_hot end the search on code 31 with the stage still near 90 ps, so their centre frequency, lower band edge and swing are out, and the mismatch row is out at slow. `signoff/pending` gives each open row. In the recorded run the slow corner measured -36.7 ns for the calibration time, because `cal_done` pulsed during the supply ramp while the bridges were still undefined. The bench now measures the last rise of `cal_done`, and the run of `.ci/run` on a clean clone gave 928 ns at slow.
 
 ## Ports
 
