@@ -1,28 +1,32 @@
-pulse centre over replica ring frequency at code 16
+pulse centre over replica ring frequency at one code
 .include $ROOT/spice/pulse_core.spice
 .include $ROOT/spice/replica_ring.spice
+.param ratio_code=16
 .options method=trap reltol=1e-3
 
 * supply ramped from zero, so no operating point is solved first
 vdd vdd 0 pwl(0 0 0.5n {vdd})
 vss vss 0 0
 
-* code 16 through the trim buffer
-vc4 code4 0 {vdd}
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
-xtrim code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
-+ vdd vss trim_buffer
+* code bits through 1 kohm
+vc4 c4s 0 {vdd*floor(ratio_code/16)}
+vc3 c3s 0 {vdd*(floor(ratio_code/8) - 2*floor(ratio_code/16))}
+vc2 c2s 0 {vdd*(floor(ratio_code/4) - 2*floor(ratio_code/8))}
+vc1 c1s 0 {vdd*(floor(ratio_code/2) - 2*floor(ratio_code/4))}
+vc0 c0s 0 {vdd*(ratio_code - 2*floor(ratio_code/2))}
+rc4 c4s code4 1k
+rc3 c3s code3 1k
+rc2 c2s code2 1k
+rc1 c1s code1 1k
+rc0 c0s code0 1k
+xdac code4 code3 code2 code1 code0 nbias pbias vdd vss trim_dac
 
 * ring cleared, then running from 2 ns
 vclr clr_s 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 rclr clr_s ring_clear 200
 ven en_s 0 pwl(0 0 2n 0 2.05n {vdd})
 ren en_s ring_en 200
-xring ring_en ring_clear trim4 trim3 trim2 trim1 trim0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
-+ ring_div div_state2 div_state1 div_state0 vdd vss replica_ring
+xring ring_en ring_clear nbias pbias ring_div div_state2 div_state1 div_state0 vdd vss replica_ring
 
 * two pulses, 0 and 180 degrees, on the edges at 5 ns and 9 ns
 vtx tx_s 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
@@ -31,12 +35,12 @@ vtxen txen_s 0 {vdd}
 rtxen txen_s tx_en 1k
 vdata data_s 0 pwl(0 {vdd} 7n {vdd} 7.05n 0)
 rdata data_s tx_data 50
-xcore tx_clk tx_en trim4 trim3 trim2 trim1 trim0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
-+ edge_a0 edge_a1 edge_a2 edge_a3 edge_a4 edge_a5 edge_a6 edge_b0 edge_b1 edge_b2 edge_b3 edge_b4 edge_b5 edge_b6 vdd vss pulse_core
-xbpsk edge_a0 edge_a1 edge_a2 edge_a3 edge_a4 edge_a5 edge_a6 edge_b0 edge_b1 edge_b2 edge_b3 edge_b4 edge_b5 edge_b6 tx_data tx_clk
-+ up_a_n1 up_a_n2 up_a_p1 up_a_p2 dn_a_n1 dn_a_n2 dn_a_p1 dn_a_p2 up_b_n1 up_b_n2 up_b_p1 up_b_p2 dn_b_n1 dn_b_n2 dn_b_p1 dn_b_p2 up_c_n1 up_c_n2 up_c_p1 up_c_p2 dn_c_n1 dn_c_n2 dn_c_p1 dn_c_p2 vdd vss bpsk_crossbar
-xdrv up_a_n1 up_a_n2 up_a_p1 up_a_p2 dn_a_n1 dn_a_n2 dn_a_p1 dn_a_p2 up_b_n1 up_b_n2 up_b_p1 up_b_p2 dn_b_n1 dn_b_n2 dn_b_p1 dn_b_p2 up_c_n1 up_c_n2 up_c_p1 up_c_p2 dn_c_n1 dn_c_n2 dn_c_p1 dn_c_p2
-+ padp padn vdd vss tx_driver
+xcore tx_clk tx_en nbias pbias e0 e1 e2 e3 e4 e5 e6 vdd vss pulse_core
+xbpsk e0 e1 e2 e3 e4 e5 e6 tx_data tx_clk
++ up_a_open up_a_close dn_a_open dn_a_close up_b_open up_b_close dn_b_open dn_b_close
++ up_c_open up_c_close dn_c_open dn_c_close vdd vss bpsk_crossbar
+xdrv up_a_open up_a_close dn_a_open dn_a_close up_b_open up_b_close dn_b_open dn_b_close
++ up_c_open up_c_close dn_c_open dn_c_close padp padn vdd vss tx_driver
 
 * pad and antenna model
 cpadp padp 0 60f
@@ -49,10 +53,10 @@ cant padp padn 118f
 
 .control
 set num_threads=1
-save vdd xring.r1 padp padn
+save vdd xring.stage1 padp padn
 run
 let half = v(vdd)[length(v(vdd))-1]/2
-meas tran ring_period trig v(xring.r1) val=$&half fall=2 targ v(xring.r1) val=$&half fall=6
+meas tran ring_period trig v(xring.stage1) val=$&half fall=2 targ v(xring.stage1) val=$&half fall=6
 let ring_ghz = 4/ring_period/1e9
 echo "ring_ghz = $&ring_ghz"
 echo "$&ring_ghz" > ring_ghz.txt

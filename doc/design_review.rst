@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading and hand calculation on
 idealised pulses. The table keeps each finding, its severity, the fix and the
 run that covers it. Entries R9 and R10 were added when the first cut changed
-the lobe path, and C1 and C2 come from a second reading of the plan.
+the lobe path, and C1 and C2 come from a second reading of the plan. S1 to S5
+come from a review of the second revision, which was read with the first cut's
+measured figures, by reading and hand calculation, and ran no circuit.
 
 .. list-table::
    :header-rows: 1
@@ -70,9 +72,11 @@ the lobe path, and C1 and C2 come from a second reading of the plan.
      - An unstarved delay cell already takes 59 ps at slow_hot, so 65 ps with a
        2.4 range is out of reach there.
      - breaks ``centre_frequency`` at slow and slow_hot
-     - None in the first cut. The stage delay and trim plan need revising
-       before the corners can close.
-     - ``top`` and ``ring`` at slow and slow_hot (pending)
+     - The stage is two lobe widths (about 130 ps), and the midpoint edges come
+       from phase interpolators between same-direction taps of the two
+       complementary chains.
+     - ``ring`` (``trim_range``, ``trim_step``), ``top`` at every corner
+       (``centre_frequency``, ``trim_code_range``)
    * - C1
      - An extracted core paired with a schematic ring makes K absorb the layout
        wiring of the cell, which the silicon ring also has, and the centre can
@@ -93,3 +97,50 @@ the lobe path, and C1 and C2 come from a second reading of the plan.
        node is high while the ring is held, so releasing ``ring_clear`` makes
        no edge.
      - ``ring`` (``ring_count``)
+   * - S1
+     - With switched legs at full gate drive the starved delay constant grows
+       2.36 times from fast to slow_hot, so the calibrated codes of a 130 ps
+       stage lie at least 34 apart against the 27 that codes 2 to 29 allow.
+     - breaks the trim budgets, then ``centre_frequency``
+     - One shared DAC with a poly-resistor reference and an always-on base
+       biases one NMOS and one PMOS starving device in every cell.
+     - ``ring`` at every corner (``trim_range``, ``trim_step``, the fitted
+       S at slow_hot over fast in the design notes), ``top``
+       (``trim_code_range``)
+   * - S2
+     - Half-steps from the typical table put the decision a third of a step
+       high at fast, and K taken at code 16 (104 ps) calibrates every corner
+       3.5 % high.
+     - breaks ``centre_frequency``
+     - Each of 32 thresholds is the target times one plus half the relative
+       step at that code, and K is taken at the typical calibrated code. The
+       table is written by ``tools/cal_table.tcl`` for the logic and the
+       benches alike.
+     - ``tests/cal_table.test``, ``ring`` (``cal_code``), ``top`` at fast and
+       slow_hot
+   * - S3
+     - The span of lobes 3 and 4 holds three cell delays on two chains and
+       follows one falling-output delay, so 1.8 % a cell gives a ratio sigma
+       near 2.6 %, and a 6 % NMOS to PMOS skew at sf moves fc by 3.9 %.
+     - breaks ``ratio_mismatch``, and ``centre_frequency`` at sf and fs
+     - Starving from one mirrored reference, a matched complementary launch,
+       cells near 1 % sigma, and sf and fs in the crossings.
+     - ``ratio`` at slow (40 samples), ``core`` (``launch_skew``), crossings
+       run
+   * - S4
+     - The ``tx_data`` latch opened on the falling edge of ``tx_clk`` while the
+       falling wave still passed the windows, so a data change between the
+       falls of ``e2`` and ``e4`` opened a class B series pair.
+     - breaks the falling-edge budget, erodes ``bpsk_correlation``
+     - The latch is transparent only while ``tx_clk`` and a late copy of
+       ``e6`` are both low.
+     - ``core`` with ``tx_data`` moved 0 to 0.5 ns after the falling edge
+       (``falling_residue``)
+   * - S5
+     - The 20 ps step cap gives at least 51,650 time points in ``top``, and
+       620 to 740 devices cost 34 to 57 CPU minutes a corner.
+     - breaks the CPU and CI budgets
+     - The shared DAC removes the per-cell legs, a looser step cap is kept
+       only where the count at a fixed code moves under 0.2 %, and CI prints
+       its duration and CPU time.
+     - ``.ci/run`` output, ``top_cpu_time`` while over

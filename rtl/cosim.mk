@@ -1,4 +1,4 @@
-COSIM_SOURCES := rtl/miyupulse_cal.sv rtl/miyupulse_cal_cosim.sv
+COSIM_SOURCES := rtl/miyupulse_cal.sv rtl/miyupulse_cal_cosim.sv rtl/cal_table.svh
 
 .PHONY: cosim
 
@@ -11,5 +11,5 @@ build/cosim/miyupulse_cal_cosim.so: $(COSIM_SOURCES) rtl/cosim.mk
 	rm -rf build/cosim/miyupulse_cal_cosim_obj_dir $@
 	ln -sf $(abspath rtl/miyupulse_cal_cosim.sv) build/cosim/miyupulse_cal_cosim.v
 	cd build/cosim && ngspice vlnggen -- --top-module miyupulse_cal_cosim \
-	  miyupulse_cal_cosim.v $(abspath rtl/miyupulse_cal.sv) >vlnggen.log 2>&1
+	  -I$(abspath rtl) miyupulse_cal_cosim.v $(abspath rtl/miyupulse_cal.sv) >vlnggen.log 2>&1
 	@test -f $@ || { echo "vlnggen failed, see build/cosim/vlnggen.log"; exit 1; }

@@ -1,6 +1,4 @@
-module miyupulse_cal #(
-  parameter int TARGET_CYCLES = 174
-) (
+module miyupulse_cal (
   input  logic       clk_ref,
   input  logic       rst_n,
   input  logic       ring_div,
@@ -12,7 +10,7 @@ module miyupulse_cal #(
   output logic       cal_done
 );
 
-  localparam logic [8:0] TARGET = 9'(TARGET_CYCLES);
+  `include "cal_table.svh"
 
   typedef enum logic [2:0] {
     CLEAR,
@@ -78,7 +76,7 @@ module miyupulse_cal #(
         end
 
         DECIDE: begin
-          if (ring_cycles > TARGET) code <= (code & ~probe) | (probe >> 1);
+          if (ring_cycles > threshold(code)) code <= (code & ~probe) | (probe >> 1);
           else                      code <= code | (probe >> 1);
           probe      <= probe >> 1;
           ring_clear <= 1'b1;

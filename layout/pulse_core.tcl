@@ -1,0 +1,792 @@
+crashbackups stop
+drc off
+units microns
+snap internal
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+
+# drawing rules in um
+set grid 0.005
+set via_size 0.2
+set pad 0.38
+set track_pitch 0.7
+set device_gap 0.5
+set column_pitch 0.7
+set channel_pitch 1.0
+set cell_gap 2.0
+
+proc snap_um {value} {
+    global grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [snap_um $x0] [snap_um $y0] [snap_um $x1] [snap_um $y1]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# cut and pads from metal bottom to metal top at one point
+proc stack {x y bottom top} {
+    global via_size pad
+    for {set level $bottom} {$level <= $top} {incr level} {
+        square m$level $x $y $pad
+    }
+    for {set level $bottom} {$level < $top} {incr level} {
+        square via$level $x $y $via_size
+    }
+}
+
+# from a TopMetal2 line down to a metal4 column below it, with the top vias offset
+proc drop {x y} {
+    square via6 $x $y 1.9
+    square m7 $x $y 2.0
+    rect m6 [expr {$x - 1.0}] [expr {$y - 1.95}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    square via5 $x [expr {$y - 1.2}] 0.62
+    rect m5 [expr {$x - 0.45}] [expr {$y - 2.2}] [expr {$x + 0.45}] [expr {$y - 0.85}]
+    stack $x [expr {$y - 1.9}] 4 5
+}
+
+proc wire {layer x0 y0 x1 y1 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+proc pin {name layer x y} {
+    box values [snap_um $x] [snap_um $y] [snap_um $x] [snap_um $y]
+    label $name c $layer
+}
+
+# one mosfet cell a size, with its bounding box and terminal points. The generator
+# labels only some contacts of a folded device, so the others are placed by pitch.
+proc device_cell {kind width length gate_side fingers} {
+    global device
+    set key $kind/$width/$length/$gate_side/$fingers
+    if {[info exists device($key)]} { return $key }
+    set top [expr {$gate_side eq "top"}]
+    set name [magic::gencell_makecell sg13g2::sg13_lv_${kind}mos w [expr {double($width) / $fingers}] l $length \
+        nf $fingers guard 0 topc $top botc [expr {1 - $top}] viasrc 0 viadrn 0 viagate 0]
+    load $name
+    select top cell
+    set device($key,cell) $name
+    set device($key,box) [box values]
+    set device($key,terminals) {}
+    if {$fingers == 1} {
+        foreach terminal {D G S} {
+            findlabel $terminal
+            lappend device($key,terminals) [concat $terminal [lrange [box values] 0 1]]
+        }
+    } else {
+        findlabel D0
+        lassign [box values] first contact_y
+        findlabel S1
+        set pitch [expr {[lindex [box values] 0] - $first}]
+        for {set index 0} {$index <= $fingers} {incr index} {
+            set terminal [expr {$index % 2 ? "S" : "D"}]
+            lappend device($key,terminals) [list $terminal [expr {$first + $index * $pitch}] $contact_y]
+        }
+        for {set index 0} {$index < $fingers} {incr index} {
+            findlabel G$index
+            lappend device($key,terminals) [concat G [lrange [box values] 0 1]]
+        }
+    }
+    return $key
+}
+
+proc cap_cell {width length} {
+    global device
+    set key cap/$width/$length
+    if {[info exists device($key)]} { return $key }
+    set device($key,cell) [magic::gencell_makecell sg13g2::cap_cmim w $width l $length]
+    set device($key) 1
+    return $key
+}
+
+# A leaf cell is two rows, pmos above and nmos below, with the gate contacts facing each
+# other. Terminals drop on metal2 to a metal3 track of their own channel, one channel
+# for each side of a row, and a net that spans channels or leaves the cell takes a
+# metal4 column near its devices, long enough to reach the cell edges its port is
+# reached from. Mim capacitors are stacked over the devices and reach metal4 columns at
+# the right edge on metal5 and TopMetal1.
+proc leaf {cell devices capacitors access} {
+    global device device_gap track_pitch column_pitch leaf via_size pad
+
+    set elements {}
+    foreach item $devices {
+        lassign $item name kind width length drain gate source fingers
+        if {$fingers eq ""} { set fingers 1 }
+        set side [expr {$kind eq "p" ? "bottom" : "top"}]
+        lappend elements [list $kind [device_cell $kind $width $length $side $fingers] $drain $gate $source]
+    }
+    set ports [dict keys $access]
+
+    cellname create $cell
+    load $cell
+
+    # row placement
+    set row_x(p) 0.6
+    set row_x(n) 0.6
+    set height(p) 0
+    set height(n) 0
+    set placed {}
+    foreach element $elements {
+        lassign $element kind key
+        lassign $device($key,box) left bottom right upper
+        set origin [expr {$row_x($kind) - $left}]
+        lappend placed $origin
+        set row_x($kind) [expr {$origin + $right + $device_gap}]
+        set height($kind) [expr {max($height($kind), $upper - $bottom)}]
+    }
+
+    # channels: 0 nmos drains and sources, 1 nmos gates, 2 pmos gates, 3 pmos drains and sources
+    set terminals {}
+    foreach element $elements origin $placed {
+        lassign $element kind key drain gate source
+        set gate_channel [expr {$kind eq "n" ? 1 : 2}]
+        set side_channel [expr {$kind eq "n" ? 0 : 3}]
+        foreach terminal $device($key,terminals) {
+            lassign $terminal name x y
+            set net [dict get [list D $drain S $source G $gate] $name]
+            set channel [expr {$name eq "G" ? $gate_channel : $side_channel}]
+            lappend terminals [list $net $channel [expr {$origin + $x}] $kind $name $key $origin $y]
+        }
+    }
+
+    set nets {}
+    foreach terminal $terminals {
+        lassign $terminal net channel
+        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+        lappend members($net,$channel) $terminal
+    }
+    set plates {}
+    foreach item $capacitors {
+        lappend plates [lindex $item 3] [lindex $item 4]
+    }
+    foreach net $nets {
+        set count 0
+        foreach channel {0 1 2 3} {
+            if {[info exists members($net,$channel)]} { incr count }
+        }
+        set linked($net) [expr {$count > 1 || [lsearch -exact $ports $net] >= 0 || [lsearch -exact $plates $net] >= 0}]
+    }
+    foreach channel {0 1 2 3} {
+        set tracks($channel) {}
+        foreach net $nets {
+            if {![info exists members($net,$channel)]} continue
+            if {!$linked($net) && [llength $members($net,$channel)] < 2} continue
+            lappend tracks($channel) $net
+        }
+    }
+
+    # vertical plan from the bottom
+    set channel_bottom(0) 1.0
+    set top_of(0) [expr {$channel_bottom(0) + [llength $tracks(0)] * $track_pitch}]
+    set row_bottom(n) [expr {$top_of(0) + 0.5}]
+    set row_top(n) [expr {$row_bottom(n) + $height(n)}]
+    set channel_bottom(1) [expr {$row_top(n) + 0.5}]
+    set top_of(1) [expr {$channel_bottom(1) + [llength $tracks(1)] * $track_pitch}]
+    set channel_bottom(2) [expr {$top_of(1) + 0.6}]
+    set top_of(2) [expr {$channel_bottom(2) + [llength $tracks(2)] * $track_pitch}]
+    set row_bottom(p) [expr {$top_of(2) + 0.5}]
+    set row_top(p) [expr {$row_bottom(p) + $height(p)}]
+    set channel_bottom(3) [expr {$row_top(p) + 0.5}]
+    set top_of(3) [expr {$channel_bottom(3) + [llength $tracks(3)] * $track_pitch}]
+    set tap_top [expr {$top_of(3) + 0.6}]
+    set cell_height [expr {$tap_top + 0.4}]
+    foreach channel {0 1 2 3} {
+        set index 0
+        foreach net $tracks($channel) {
+            set track_y($net,$channel) [expr {$channel_bottom($channel) + ($index + 0.5) * $track_pitch}]
+            incr index
+        }
+    }
+
+    # capacitor nets take metal4 columns at the right edge, clear of the plates, and
+    # every other net the nearest free slot over its own devices
+    set device_right [expr {max($row_x(p), $row_x(n))}]
+    set column_left [expr {$device_right + 0.6}]
+    set cap_x 0.6
+    set cap_y 1.2
+    foreach item $capacitors {
+        set plate [expr {[lindex $item 1] + 1.2}]
+        set column_left [expr {max($column_left, $cap_x + $plate + 1.0)}]
+    }
+    set edge_nets {}
+    foreach net $nets {
+        if {$linked($net) && [lsearch -exact $plates $net] >= 0} { lappend edge_nets $net }
+    }
+    set cell_width [expr {$column_left + [llength $edge_nets] * $column_pitch + 0.4}]
+    set index 0
+    foreach net $edge_nets {
+        set column($net) [expr {$column_left + $index * $column_pitch}]
+        set reach($net) [list 0.1 [expr {$cell_height - 0.1}]]
+        incr index
+    }
+    set slots [expr {int(($device_right - 0.6) / $column_pitch) + 1}]
+    set taken {}
+    foreach net $nets {
+        if {!$linked($net) || [info exists column($net)]} continue
+        set ys {}
+        set xs {}
+        foreach channel {0 1 2 3} {
+            if {[info exists track_y($net,$channel)]} { lappend ys $track_y($net,$channel) }
+            if {[info exists members($net,$channel)]} {
+                foreach terminal $members($net,$channel) { lappend xs [lindex $terminal 2] }
+            }
+        }
+        if {$net eq "vdd"} { lappend ys $tap_top }
+        if {$net eq "vss"} { lappend ys 0.4 }
+        set side [expr {[dict exists $access $net] ? [dict get $access $net] : "none"}]
+        if {$side in {bottom both}} { lappend ys 0.1 }
+        if {$side in {top both}} { lappend ys [expr {$cell_height - 0.1}] }
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set home [expr {round(($centre - 0.6) / $column_pitch)}]
+        set found ""
+        for {set step 0} {$step < 2 * $slots && $found eq ""} {incr step} {
+            set slot [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+            if {$slot < 0 || $slot >= $slots} continue
+            set free 1
+            foreach use $taken {
+                lassign $use other other_low other_high
+                if {$other == $slot && $low < $other_high + 0.6 && $high > $other_low - 0.6} { set free 0 }
+            }
+            if {$free} { set found $slot }
+        }
+        if {$found eq ""} { error "$cell: no column for $net" }
+        lappend taken [list $found $low $high]
+        set column($net) [expr {0.6 + $found * $column_pitch}]
+        set reach($net) [list $low $high]
+    }
+
+    # devices
+    foreach element $elements origin $placed {
+        lassign $element kind key
+        lassign $device($key,box) left bottom right upper
+        set origin_y [expr {$kind eq "p" ? $row_bottom(p) - $bottom : $row_top(n) - $upper}]
+        box values [snap_um $origin] [snap_um $origin_y] [snap_um $origin] [snap_um $origin_y]
+        getcell $device($key,cell) child 0 0
+        set row_origin($kind,$origin) $origin_y
+    }
+
+    # terminal drops
+    foreach terminal $terminals {
+        lassign $terminal net channel x kind terminal_name key origin label_y
+        if {![info exists track_y($net,$channel)]} continue
+        set y $track_y($net,$channel)
+        set from [expr {$row_origin($kind,$origin) + $label_y}]
+        set outward [expr {($kind eq "p") == ($terminal_name ne "G") ? 1 : -1}]
+        if {$outward > 0} {
+            set via_y [expr {$row_origin($kind,$origin) + [lindex $device($key,box) 3] + 0.3}]
+        } else {
+            set via_y [expr {$row_origin($kind,$origin) + [lindex $device($key,box) 1] - 0.3}]
+        }
+        set far [expr {$via_y + 0.15 * $outward}]
+        rect m1 [expr {$x - 0.13}] [expr {min($from, $far)}] [expr {$x + 0.13}] [expr {max($from, $far)}]
+        square via1 $x $via_y $via_size
+        wire m2 $x [expr {$via_y - 0.05 * $outward}] $x [expr {$y + 0.05 * ($y > $via_y ? 1 : -1)}]
+        square via2 $x $y $via_size
+    }
+
+    # capacitors over the devices, the bottom plate run on metal5 to its column and the
+    # top plate on TopMetal1 to a metal5 island over its own column
+    foreach item $capacitors {
+        lassign $item name width length plate_top plate_bottom
+        set key [cap_cell $width $length]
+        set half [expr {$width / 2.0 + 0.6}]
+        set centre_x [expr {$cap_x + $half}]
+        set centre_y [expr {$cap_y + $half}]
+        if {$centre_y + $half > $tap_top} { error "$cell: no room for $name" }
+        box values [snap_um $centre_x] [snap_um $centre_y] [snap_um $centre_x] [snap_um $centre_y]
+        getcell $device($key,cell) child 0 0
+        set strip_y [expr {$centre_y - $half + 0.6}]
+        rect m5 [expr {$centre_x + $half - 0.5}] [expr {$strip_y - 0.3}] [expr {$column($plate_bottom) + 0.3}] [expr {$strip_y + 0.3}]
+        stack $column($plate_bottom) $strip_y 4 5
+        set island_y [expr {$centre_y + $half - 1.1}]
+        set island_x $column($plate_top)
+        rect m5 [expr {$island_x - 0.45}] [expr {$island_y - 0.9}] [expr {$island_x + 0.45}] [expr {$island_y + 0.9}]
+        square via5 $island_x [expr {$island_y + 0.3}] 0.62
+        stack $island_x [expr {$island_y - 0.5}] 4 5
+        lappend column_stacks($plate_top) [expr {$island_y - 0.5}]
+        lappend column_stacks($plate_bottom) $strip_y
+        rect m6 [expr {$centre_x - $half + 0.8}] [expr {$island_y - 0.55}] [expr {$island_x + 0.7}] [expr {$island_y + 1.15}]
+        set cap_y [expr {$cap_y + 2 * $half + 2.0}]
+    }
+
+    # tracks
+    foreach channel {0 1 2 3} {
+        foreach net $tracks($channel) {
+            set xs {}
+            foreach terminal $members($net,$channel) { lappend xs [lindex $terminal 2] }
+            if {$linked($net)} { lappend xs $column($net) }
+            set y $track_y($net,$channel)
+            set left [expr {[tcl::mathfunc::min {*}$xs] - 0.05}]
+            set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.05, $left + 0.6)}]
+            wire m3 $left $y $right $y
+            if {$linked($net)} {
+                square via3 $column($net) $y $via_size
+                lappend column_stacks($net) $y
+            }
+        }
+    }
+
+    # pads closer than a pad spacing along one column are filled
+    foreach net [array names column_stacks] {
+        set sorted [lsort -real $column_stacks($net)]
+        foreach low [lrange $sorted 0 end-1] high [lrange $sorted 1 end] {
+            if {$high - $low < 0.8} { wire m4 $column($net) $low $column($net) $high $pad }
+        }
+    }
+
+    # columns
+    foreach net $nets {
+        if {!$linked($net)} continue
+        lassign $reach($net) low high
+        wire m4 $column($net) [expr {$low - 0.05}] $column($net) [expr {$high + 0.05}]
+        set leaf($cell,column,$net) $column($net)
+    }
+
+    # well ties and the nwell
+    rect psd 0.2 0.2 [expr {$cell_width - 0.2}] 0.6
+    rect psc 0.3 0.32 [expr {$cell_width - 0.3}] 0.48
+    rect m1 0.25 0.25 [expr {$cell_width - 0.25}] 0.55
+    rect nsd 0.4 [expr {$tap_top - 0.2}] [expr {$cell_width - 0.4}] [expr {$tap_top + 0.2}]
+    rect nsc 0.5 [expr {$tap_top - 0.08}] [expr {$cell_width - 0.5}] [expr {$tap_top + 0.08}]
+    rect m1 0.25 [expr {$tap_top - 0.15}] [expr {$cell_width - 0.25}] [expr {$tap_top + 0.15}]
+    rect nwell 0 [expr {$row_bottom(p) - 0.6}] $cell_width [expr {$tap_top + 0.6}]
+    stack $column(vss) 0.4 1 4
+    stack $column(vdd) $tap_top 1 4
+
+    set leaf($cell,width) $cell_width
+    set leaf($cell,height) [expr {$tap_top + 0.6}]
+}
+
+proc delay_cell {} {
+    set w_source_p 10; set l_source_p 0.5; set fold_p 4
+    set w_core_p 2
+    set w_hold_p 0.3
+    set w_core_n 1
+    set w_enable_n 2
+    set w_source_n 4; set l_source_n 0.8; set fold_n 2
+    leaf delay_cell [list \
+        [list mps p $w_source_p $l_source_p source_p pbias vdd $fold_p] \
+        [list mph p $w_hold_p 0.13 out vdd vdd] \
+        [list mpc p $w_core_p 0.13 out in source_p] \
+        [list mns n $w_source_n $l_source_n source_n nbias vss $fold_n] \
+        [list mne n $w_enable_n 0.13 enable_n vdd source_n] \
+        [list mnc n $w_core_n 0.13 out in enable_n] \
+    ] {} {in bottom out bottom nbias both pbias both vdd both vss bottom}
+}
+
+# every device of a delay cell tied off, for the ends of a chain row
+proc delay_dummy {} {
+    set w_source_p 10; set l_source_p 0.5; set fold_p 4
+    set w_core_p 2
+    set w_hold_p 0.3
+    set w_core_n 1
+    set w_enable_n 2
+    set w_source_n 4; set l_source_n 0.8; set fold_n 2
+    leaf delay_dummy [list \
+        [list mps p $w_source_p $l_source_p vdd vdd vdd $fold_p] \
+        [list mph p $w_hold_p 0.13 vdd vdd vdd] \
+        [list mpc p $w_core_p 0.13 vdd vdd vdd] \
+        [list mns n $w_source_n $l_source_n vss vss vss $fold_n] \
+        [list mne n $w_enable_n 0.13 vss vss vss] \
+        [list mnc n $w_core_n 0.13 vss vss vss] \
+    ] {} {vdd both vss bottom}
+}
+
+proc input_stage {} {
+    set w_clock_p 1; set w_clock_n 0.5
+    set w_latch_p 0.5; set w_latch_n 0.5
+    set w_keep_p 0.6; set w_keep_n 0.3
+    set w_feedback_p 0.3; set w_feedback_n 0.15
+    set w_gate_p 1.5; set w_gate_n 1.5
+    set w_first_p 1.4; set w_first_n 0.6
+    set w_cross_p 1.05; set w_cross_n 0.45
+    set w_second_p 2.1; set w_second_n 0.9
+    set w_last_p 2.5; set w_last_n 1.2
+    set w_cross_last_p 1.4; set w_cross_last_n 0.6
+    set l 0.13
+    leaf input_stage [list \
+        [list mpck p $w_clock_p $l clk_b tx_clk vdd] \
+        [list mnck n $w_clock_n $l clk_b tx_clk vss] \
+        [list mnl1 n $w_latch_n $l tx_en clk_b en_x] \
+        [list mpl1 p $w_latch_p $l tx_en tx_clk en_x] \
+        [list mpl2 p $w_keep_p $l en_xb en_x vdd] \
+        [list mnl2 n $w_keep_n $l en_xb en_x vss] \
+        [list mpl3 p $w_feedback_p $l en_xf en_xb vdd] \
+        [list mnl3 n $w_feedback_n $l en_xf en_xb vss] \
+        [list mnl4 n $w_feedback_p $l en_xf tx_clk en_x] \
+        [list mpl4 p $w_feedback_p $l en_xf clk_b en_x] \
+        [list mpl5 p $w_keep_p $l en_latched en_xb vdd] \
+        [list mnl5 n $w_keep_n $l en_latched en_xb vss] \
+        [list mpga p $w_gate_p $l gated_b tx_clk vdd] \
+        [list mpgb p $w_gate_p $l gated_b en_latched vdd] \
+        [list mnga n $w_gate_n $l gated_b tx_clk g_m] \
+        [list mngb n $w_gate_n $l g_m en_latched vss] \
+        [list mpsp p $w_first_p $l launch_b0 gated_b vdd] \
+        [list mnsp n $w_first_n $l launch_b0 gated_b vss] \
+        [list mpa1 p $w_first_p $l launch_a1 gated_b vdd] \
+        [list mna1 n $w_first_n $l launch_a1 gated_b vss] \
+        [list mpb1 p $w_first_p $l launch_b1 launch_b0 vdd] \
+        [list mnb1 n $w_first_n $l launch_b1 launch_b0 vss] \
+        [list mpxa1 p $w_cross_p $l launch_b1 launch_a1 vdd] \
+        [list mnxa1 n $w_cross_n $l launch_b1 launch_a1 vss] \
+        [list mpxb1 p $w_cross_p $l launch_a1 launch_b1 vdd] \
+        [list mnxb1 n $w_cross_n $l launch_a1 launch_b1 vss] \
+        [list mpa2 p $w_second_p $l launch_a2 launch_a1 vdd] \
+        [list mna2 n $w_second_n $l launch_a2 launch_a1 vss] \
+        [list mpb2 p $w_second_p $l launch_b2 launch_b1 vdd] \
+        [list mnb2 n $w_second_n $l launch_b2 launch_b1 vss] \
+        [list mpxa2 p $w_cross_p $l launch_b2 launch_a2 vdd] \
+        [list mnxa2 n $w_cross_n $l launch_b2 launch_a2 vss] \
+        [list mpxb2 p $w_cross_p $l launch_a2 launch_b2 vdd] \
+        [list mnxb2 n $w_cross_n $l launch_a2 launch_b2 vss] \
+        [list mpa3 p $w_last_p $l a0 launch_a2 vdd] \
+        [list mna3 n $w_last_n $l a0 launch_a2 vss] \
+        [list mpb3 p $w_last_p $l b0 launch_b2 vdd] \
+        [list mnb3 n $w_last_n $l b0 launch_b2 vss] \
+        [list mpxa3 p $w_cross_last_p $l b0 a0 vdd] \
+        [list mnxa3 n $w_cross_last_n $l b0 a0 vss] \
+        [list mpxb3 p $w_cross_last_p $l a0 b0 vdd] \
+        [list mnxb3 n $w_cross_last_n $l a0 b0 vss] \
+    ] {} {tx_clk both tx_en both a0 both b0 both vdd both vss both}
+}
+
+proc interpolator {} {
+    set w_mix_p 0.25; set w_mix_n 0.15
+    set w_square_p 1.4; set w_square_n 0.6
+    set w_second_p 2.8; set w_second_n 1.2
+    set w_drive_p 5.6; set w_drive_n 2.4
+    set c_mix 4
+    set l 0.13
+    leaf interpolator [list \
+        [list mps3 p $w_drive_p $l edge square2 vdd] \
+        [list mns3 n $w_drive_n $l edge square2 vss] \
+        [list mps2 p $w_second_p $l square2 square1 vdd] \
+        [list mns2 n $w_second_n $l square2 square1 vss] \
+        [list mps1 p $w_square_p $l square1 mix vdd] \
+        [list mns1 n $w_square_n $l square1 mix vss] \
+        [list mpb p $w_mix_p $l mix second vdd] \
+        [list mnb n $w_mix_n $l mix second vss] \
+        [list mpa p $w_mix_p $l mix first vdd] \
+        [list mna n $w_mix_n $l mix first vss] \
+    ] [list [list cmix $c_mix $c_mix mix vss]] {first top second both edge both vdd both vss both}
+}
+
+# a mixer with one input held, as the interpolators load a tap
+proc mixer_dummy {level} {
+    set w_mix_p 0.25; set w_mix_n 0.15
+    set w_square_p 1.4; set w_square_n 0.6
+    set c_mix 4
+    set l 0.13
+    leaf mixer_dummy_$level [list \
+        [list mps1 p $w_square_p $l square mix vdd] \
+        [list mns1 n $w_square_n $l square mix vss] \
+        [list mpb p $w_mix_p $l mix $level vdd] \
+        [list mnb n $w_mix_n $l mix $level vss] \
+        [list mpa p $w_mix_p $l mix tap vdd] \
+        [list mna n $w_mix_n $l mix tap vss] \
+    ] [list [list cmix $c_mix $c_mix mix vss]] {tap top vdd both vss both}
+}
+
+proc tap_load {} {
+    set w_mix_p 0.25; set w_mix_n 0.15
+    set w_square_p 1.4; set w_square_n 0.6
+    set c_mix 4
+    set l 0.13
+    set squarers {}
+    set held {}
+    set inputs {}
+    set capacitors {}
+    foreach {group level} {direct tap high vdd low vss} {
+        lappend squarers \
+            [list mps1_$group p $w_square_p $l square_$group mix_$group vdd] \
+            [list mns1_$group n $w_square_n $l square_$group mix_$group vss]
+        set pair [list \
+            [list mpb_$group p $w_mix_p $l mix_$group $level vdd] \
+            [list mnb_$group n $w_mix_n $l mix_$group $level vss]]
+        if {$level eq "tap"} { lappend inputs {*}$pair } else { lappend held {*}$pair }
+        lappend inputs \
+            [list mpa_$group p $w_mix_p $l mix_$group tap vdd] \
+            [list mna_$group n $w_mix_n $l mix_$group tap vss]
+        lappend capacitors [list cmix_$group $c_mix $c_mix mix_$group vss]
+    }
+
+    # gates on the tap next to its column, to keep the tap short inside the cell
+    set devices [concat $squarers $held $inputs]
+    leaf tap_load $devices $capacitors {tap bottom vdd both vss bottom}
+}
+
+# a flipped cell is mirrored about its bottom edge and moved up into the same box
+proc place {cell x y {flip 0}} {
+    global leaf
+    if {$flip} {
+        set y [expr {$y + $leaf($cell,height)}]
+        box values [snap_um $x] [snap_um $y] [snap_um $x] [snap_um $y]
+        getcell $cell v child 0 0
+    } else {
+        box values [snap_um $x] [snap_um $y] [snap_um $x] [snap_um $y]
+        getcell $cell child 0 0
+    }
+}
+
+# The two chains face each other across the interpolator row, the lower chain mirrored,
+# and each tap load sits beside the cell that drives its tap. Every tap leaves its cell
+# on a metal4 column and runs on a metal3 track in the channel between the rows, and
+# all tap tracks are drawn to one length. The bias lines run on TopMetal2 over both
+# chain rows and meet left of them.
+proc pulse_core {} {
+    global leaf cell_gap channel_pitch pad device
+
+    # a mirrored interpolator takes its first input from below
+    set middle {
+        {input_stage {tx_clk tx_clk tx_en tx_en a0 launch_a b0 launch_b}}
+        {interpolator {first a0 second a0 edge e0}}
+        {mixer_dummy_vdd {tap a0}}
+        {interpolator {first a0 second b1 edge e1}}
+        {interpolator {first b1 second b1 edge e2} flip}
+        {interpolator {first b1 second a2 edge e3} flip}
+        {interpolator {first a2 second a2 edge e4}}
+        {interpolator {first a2 second b3 edge e5}}
+        {interpolator {first b3 second b3 edge e6} flip}
+        {mixer_dummy_vss {tap b3} flip}
+    }
+    set rows(upper) {
+        {delay_cell {in launch_a out pre_a}}
+        {tap_load {tap pre_a}}
+        {delay_cell {in pre_a out a0}}
+        {delay_cell {in a0 out a1}}
+        {tap_load {tap a1}}
+        {delay_cell {in a1 out a2}}
+        {delay_cell {in a2 out a3}}
+        {tap_load {tap a3}}
+        {delay_cell {in a3 out a4}}
+        {tap_load {tap a4}}
+    }
+    set rows(lower) {
+        {delay_cell {in launch_b out pre_b}}
+        {tap_load {tap pre_b}}
+        {delay_cell {in pre_b out b0}}
+        {tap_load {tap b0}}
+        {delay_cell {in b0 out b1}}
+        {delay_cell {in b1 out b2}}
+        {tap_load {tap b2}}
+        {delay_cell {in b2 out b3}}
+        {delay_cell {in b3 out b4}}
+        {tap_load {tap b4}}
+    }
+    set upper_nets {launch_a pre_a a0 a1 a2 a3 a4 vdd vss}
+    set lower_nets {vdd launch_b pre_b b0 b1 b2 b3 b4 vss}
+    set taps {pre_a a0 a1 a2 a3 a4 pre_b b0 b1 b2 b3 b4}
+
+    cellname create pulse_core
+    load pulse_core
+
+    # vertical plan
+    set chain_height 0
+    foreach cell {delay_cell delay_dummy tap_load} {
+        set chain_height [expr {max($chain_height, $leaf($cell,height))}]
+    }
+    set middle_height 0
+    foreach item $middle {
+        set middle_height [expr {max($middle_height, $leaf([lindex $item 0],height))}]
+    }
+    set row_y(lower) 0
+    set lower_bottom [expr {$chain_height + 1.0}]
+    set row_m [expr {$lower_bottom + [llength $lower_nets] * $channel_pitch + 1.2}]
+    set upper_bottom [expr {$row_m + $middle_height + 1.0}]
+    set row_y(upper) [expr {$upper_bottom + [llength $upper_nets] * $channel_pitch + 1.0}]
+    set index 0
+    foreach net $lower_nets {
+        set track(lower,$net) [expr {$lower_bottom + ($index + 0.5) * $channel_pitch}]
+        incr index
+    }
+    set index 0
+    foreach net $upper_nets {
+        set track(upper,$net) [expr {$upper_bottom + ($index + 0.5) * $channel_pitch}]
+        incr index
+    }
+
+    # interpolator row
+    set x 0
+    set connections {}
+    foreach item $middle {
+        lassign $item cell map flip
+        place $cell $x $row_m [expr {$flip ne ""}]
+        set top [expr {$row_m + $leaf($cell,height)}]
+        foreach {port net} [concat $map {vdd vdd vss vss}] {
+            set column_x [expr {$x + $leaf($cell,column,$port)}]
+            if {[string match e? $net] || [string match tx_* $net]} {
+                rect m4 [expr {$column_x - 0.1}] [expr {$row_m + 2.0}] [expr {$column_x + 0.1}] [expr {$row_m + 3.0}]
+                pin $net m4 $column_x [expr {$row_m + 2.5}]
+                continue
+            }
+            set sides {}
+            if {[lsearch -exact $upper_nets $net] >= 0} { lappend sides upper }
+            if {[lsearch -exact $lower_nets $net] >= 0} { lappend sides lower }
+            foreach side $sides {
+                if {$side eq "upper"} {
+                    set joint [expr {$top + 0.4}]
+                    wire m4 $column_x [expr {$top - 0.5}] $column_x $joint
+                } else {
+                    set joint [expr {$row_m - 0.4}]
+                    wire m4 $column_x [expr {$row_m + 0.5}] $column_x $joint
+                }
+                stack $column_x $joint 2 4
+                set beyond [expr {$side eq "upper" ? 0.05 : -0.05}]
+                wire m2 $column_x $joint $column_x [expr {$track($side,$net) + $beyond}]
+                square via2 $column_x $track($side,$net) 0.2
+                lappend connections [list $side $net $column_x]
+                lappend loads($net) $column_x
+            }
+        }
+        set x [expr {$x + $leaf($cell,width) + $cell_gap}]
+    }
+
+    # a chain cell whose tap feeds interpolators sits over their centre, and the other
+    # cells and the tap loads pack beside it
+    set bias_y(nbias) [expr {0.3 * $leaf(delay_cell,height)}]
+    set bias_y(pbias) [expr {0.75 * $leaf(delay_cell,height)}]
+    foreach side {upper lower} {
+        set y $row_y($side)
+        set cells {}
+        set cursor ""
+        set pending {}
+        foreach item $rows($side) {
+            lassign $item cell map
+            set anchor ""
+            if {$cell eq "delay_cell" && [info exists loads([dict get $map out])]} {
+                set spread $loads([dict get $map out])
+                set centre [expr {([tcl::mathfunc::min {*}$spread] + [tcl::mathfunc::max {*}$spread]) / 2.0}]
+                set anchor [expr {$centre - $leaf(delay_cell,column,out)}]
+            }
+            if {$cursor eq ""} {
+                if {$anchor eq ""} {
+                    lappend pending $item
+                    continue
+                }
+                set cursor $anchor
+                foreach waiting [lreverse [concat [list {delay_dummy {}}] $pending]] {
+                    set cursor [expr {$cursor - $cell_gap - $leaf([lindex $waiting 0],width)}]
+                    set cells [linsert $cells 0 [list [lindex $waiting 0] $cursor [lindex $waiting 1]]]
+                }
+                set cursor $anchor
+            }
+            if {$anchor ne ""} { set cursor [expr {max($cursor, $anchor)}] }
+            lappend cells [list $cell $cursor $map]
+            set cursor [expr {$cursor + $leaf($cell,width) + $cell_gap}]
+        }
+        lappend cells [list delay_dummy $cursor {}]
+        set row_left($side) [lindex $cells 0 1]
+        set row_right($side) [expr {$cursor + $leaf(delay_dummy,width)}]
+        foreach item $cells {
+            lassign $item cell cell_x map
+            place $cell $cell_x $y [expr {$side eq "lower"}]
+            foreach {port net} [concat $map {vdd vdd vss vss}] {
+                set column_x [expr {$cell_x + $leaf($cell,column,$port)}]
+                if {$side eq "upper"} {
+                    wire m4 $column_x [expr {$y + 0.5}] $column_x [expr {$track(upper,$net) - 0.05}]
+                } else {
+                    wire m4 $column_x [expr {$y + $leaf($cell,height) - 0.5}] $column_x [expr {$track(lower,$net) + 0.05}]
+                }
+                square via3 $column_x $track($side,$net) 0.2
+                lappend connections [list $side $net $column_x]
+            }
+            if {$cell eq "delay_cell"} {
+                foreach net {nbias pbias} {
+                    drop [expr {$cell_x + $leaf($cell,column,$net)}] [expr {$y + $bias_y($net)}]
+                }
+            }
+        }
+    }
+
+    # channel tracks, every tap track drawn to the length of the longest
+    foreach connection $connections {
+        lassign $connection side net column_x
+        lappend ends($side,$net) $column_x
+    }
+    set tap_length 0
+    foreach side {upper lower} {
+        foreach net $taps {
+            if {![info exists ends($side,$net)]} continue
+            set span [expr {[tcl::mathfunc::max {*}$ends($side,$net)] - [tcl::mathfunc::min {*}$ends($side,$net)]}]
+            set tap_length [expr {max($tap_length, $span)}]
+        }
+    }
+    foreach side {upper lower} {
+        foreach net [expr {$side eq "upper" ? $upper_nets : $lower_nets}] {
+            set left [expr {[tcl::mathfunc::min {*}$ends($side,$net)] - 0.05}]
+            set right [expr {[tcl::mathfunc::max {*}$ends($side,$net)] + 0.05}]
+            if {[lsearch -exact $taps $net] >= 0} {
+                set right [expr {$left + $tap_length + 0.1}]
+            }
+            set track_ends($side,$net) [list $left $right]
+            wire m3 $left $track($side,$net) $right $track($side,$net)
+        }
+    }
+    foreach net {vdd vss} {
+        set left [lindex $track_ends(upper,$net) 0]
+        wire m3 [expr {$left - 1.5}] $track(upper,$net) $left $track(upper,$net)
+        pin $net m3 [expr {$left - 1.2}] $track(upper,$net)
+    }
+
+    # bias lines on TopMetal2, joined left of every row
+    set joint_x(nbias) [expr {min($row_left(upper), $row_left(lower), 0) - 4.0}]
+    set joint_x(pbias) [expr {$joint_x(nbias) - 3.0}]
+    foreach net {nbias pbias} {
+        foreach side {upper lower} {
+            set line_y [expr {$row_y($side) + $bias_y($net)}]
+            wire m7 [expr {$joint_x($net) - 2.5}] $line_y [expr {$row_right($side) + 2.0}] $line_y 2.0
+            drop $joint_x($net) $line_y
+        }
+        wire m4 $joint_x($net) [expr {$row_y(lower) + $bias_y($net) - 1.9}] $joint_x($net) [expr {$row_y(upper) + $bias_y($net) - 1.9}]
+        pin $net m7 [expr {$joint_x($net) - 2.0}] [expr {$row_y(upper) + $bias_y($net)}]
+    }
+
+    # bias decoupling beyond the row ends, nbias to vss and pbias to vdd
+    set size 8
+    set cap [cap_cell $size $size]
+    foreach net {nbias pbias} side {upper lower} supply {vss vdd} {
+        set half [expr {$size / 2.0 + 0.6}]
+        set line_y [expr {$row_y($side) + $bias_y($net)}]
+        set line_end [expr {$row_right($side) + 1.0}]
+        set centre_x [expr {$line_end + 3.0 + $half}]
+        set centre_y $line_y
+        place $device($cap,cell) $centre_x $centre_y
+        rect m6 [expr {$line_end - 1.2}] [expr {$line_y - 1.2}] $centre_x [expr {$line_y + 1.2}]
+        square via6 $line_end $line_y 1.9
+
+        # bottom plate down or up to the supply track on metal5
+        set supply_y $track($side,$supply)
+        set strap_x [expr {$centre_x + $half - 0.4}]
+        wire m5 $strap_x $supply_y $strap_x $centre_y 0.6
+        wire m3 [lindex $track_ends($side,$supply) 1] $supply_y $strap_x $supply_y
+        stack $strap_x $supply_y 3 5
+    }
+}
+
+# leaf cells, then the core
+delay_cell
+delay_dummy
+input_stage
+interpolator
+mixer_dummy vdd
+mixer_dummy vss
+tap_load
+pulse_core
+gds write $out_dir/pulse_core.gds
+
+# flat copy for the layout plot
+flatten pulse_core_flat
+load pulse_core_flat
+save $out_dir/pulse_core_flat
+if {![info exists keep_open]} { quit -noprompt }

@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 -40 60 40 60 {}
+L 4 -40 -40 -40 60 {}
+L 4 40 -40 40 60 {}
+L 4 -60 -20 -40 -20 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=first dir=in}
+T {first} -35 -26 0 0 0.15 0.15 {}
+L 4 -60 0 -40 0 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=second dir=in}
+T {second} -35 -6 0 0 0.15 0.15 {}
+L 4 -60 20 -40 20 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=vdd dir=inout}
+T {vdd} -35 14 0 0 0.15 0.15 {}
+L 4 -60 40 -40 40 {}
+B 5 -62.5 37.5 -57.5 42.5 {name=vss dir=inout}
+T {vss} -35 34 0 0 0.15 0.15 {}
+L 4 40 -20 60 -20 {}
+B 5 57.5 -22.5 62.5 -17.5 {name=edge dir=out}
+T {edge} 35 -26 0 1 0.15 0.15 {}
+T {@symname} -30 64 0 0 0.2 0.2 {}
+T {@name} -30 -56 0 0 0.2 0.2 {}
