@@ -61,10 +61,18 @@ foreach k 1 2 3 4 5 6
 end
 let odd = 0
 let even = 0
+let largest = 0
+let smallest = 1e6
 foreach k 1 2 3 4 5 6
   let previous = $k - 1
   let spacing = (rise$k - rise$&previous)*1e12
   echo "edge_spacing_ps = $&spacing"
+  if spacing gt largest
+    let largest = spacing
+  end
+  if smallest gt spacing
+    let smallest = spacing
+  end
   if $k % 2 eq 1
     let odd = odd + spacing
   else
@@ -73,5 +81,7 @@ foreach k 1 2 3 4 5 6
 end
 let ratio = odd/even
 echo "odd_even_ratio = $&ratio"
+let spread = largest/smallest
+echo "edge_spread = $&spread"
 .endc
 .end

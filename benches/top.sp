@@ -3,7 +3,7 @@ miyupulse whole circuit: reset, calibration, eight bpsk symbols
 .include $ROOT/spice/pulse_core.spice
 .include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/miyupulse.spice
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 
 * supply ramped from zero, so no operating point is solved first; the bridges start
 * undefined, so cal_done can pulse during the ramp and its last rise is the one measured

@@ -137,3 +137,115 @@ every other node, and the hold device adds its drain to ``r7`` alone. Both make
 the ring slightly slower than seven chain stages. The ratio K absorbs the
 difference at typical, so the centre frequency is not moved by it, but it is a
 corner and mismatch term of K that the next revision should remove.
+
+Second revision
+===============
+
+The entries below come from the second revision of the plan: a stage of two
+lobe widths, interpolated midpoint edges, one shared trim DAC, a latched
+crossbar select and one drawn driver slice. Figures are schematic unless
+stated, and name the bench and corner of their run.
+
+Early first edge
+----------------
+
+With the input stage driving a0 and b0 directly, e0 came 53 ps early against
+the other direct edges, because the interpolator delay depends on the edge
+rate at its input and the launch edge was sharp. Each chain now starts with
+two starved cells ahead of a0 and b0, so every tap that feeds an interpolator
+has the slow edge of a delay cell.
+
+Interpolator nonlinearity
+-------------------------
+
+With a fast mix node the two halves of an interpolator fight, and the midpoint
+edges came 11 to 15 ps late. A kit MIM capacitor on the mix node (first 3 um,
+then 4 um square, because the error grew to 4 to 10 ps at fast and low codes)
+integrates the two half currents, and the midpoint error is now 0.2 to 4 ps
+over the corners (``core``, scratch runs of the core alone).
+
+Launch skew
+-----------
+
+The split inverter of the launch leaves one inverter delay between the true
+and the complement path, 2.6 ps at slow. Three stages of twin inverters with
+cross-coupled pairs between them and a rebalanced last P to N ratio bring it
+to 1.2 ps or less at every corner. Weak launch drivers, tried to slow the
+launch edge, gave 40 to 170 ps of skew and were dropped.
+
+Search reading a stale measure
+------------------------------
+
+The core bench's search stops and resumes one transient for each trial. A
+trial whose edge was not found reused the previous trial's value, so every
+measured vector is now cleared before it is measured, and a missed edge stops
+the run.
+
+Wide single-finger switches
+---------------------------
+
+A 40 um PMOS switch drawn as one finger gave 1.05 mA at 0.1 V against 1.86 mA
+with ten fingers, and the unfingered bridge pulled the pad common mode near
+0.2 V. Every bridge switch now has fingers near 2.5 um, with the finger count
+scaled with the slice weight.
+
+Pass gate in the gate driver
+----------------------------
+
+The complement path of each gate driver holds one always-on pass gate in place
+of an inverter. Placed just before the last stage it let the true-to-complement
+skew move 7 ps from typical to slow, and 30 ps when weak. It now sits before a
+2/5 um inverter with an assist inverter, and the window boundaries stay within
+3.7 ps at every corner (driver sizing bench, 65 ps edge spacing).
+
+Unequal gate loads in the series pair
+-------------------------------------
+
+At equal width the pad-side PMOS gate loaded its driver about half as much as
+the inner one, and tied-off balance devices sized for equal gate charge left
+slice C 5 to 8 ps faster than slice A. The inner switches and the balance
+devices are now sized for equal driver delay, not equal charge. Scaling the
+last driver stage with the slice weight made slice C 15 ps slower, because
+the fixed parasitics of small fingers do not scale, so every slice keeps the
+same drivers.
+
+Falling-edge ghost of class A
+-----------------------------
+
+The output on the falling edge of ``tx_clk`` is an inverted ghost of the class
+A lobes, coupled through the gate capacitance of the pad-side switches.
+Dummies on the opposite pad cancel it: one common ratio of 0.55 over-corrected
+the PMOS side (2.4 % at slow), so the PMOS and NMOS dummies are 0.25 and 0.6 of
+their switch (1.25 to 1.68 % in the driver sizing bench). With the core's own
+edges in the ``core`` bench the residue is higher; see the pending list.
+
+Latch enable loading e0 and e6
+------------------------------
+
+A NOR3 for the ``tx_data`` latch enable loaded e0 and e6 about 3 fF less than
+a slice input, which moved those two edges. The late copies of e0 and e6 now
+come through two dummy multiplexers into inverters equal to a slice input,
+followed by a NAND3.
+
+Bias settling from power-up
+---------------------------
+
+The DAC's decoupling capacitors hold its bias while the cells switch, but they
+take about 40 ns to charge from power-up. The ``ratio`` bench started its ring
+at 2 ns and measured no ring period in its 13 ns, and a variant starting at 12
+ns gave a first pulse centred at 1.8 GHz. The bench now lets the bias settle
+for 40 ns, as the logic does between reset release and its first window, and
+takes about 77 s a sample at typical.
+
+Run time of the whole circuit
+-----------------------------
+
+The ``top`` bench with about 900 devices took 33 CPU minutes at typical (first
+integration run, a provisional calibration table). A 200 ns part of it took
+361 s with 10,841 time points under the 20 ps step cap, and 333 s with 7,033
+points under a 50 ps cap: the looser cap saves few seconds because each point
+then needs more iterations, so the 20 ps cap is kept and the count comparison
+was not needed. The KLU solver gave the same 10,841 points in 317 s, and
+``top`` and ``ratio`` use it. ``xtrtol=7``, which lifts the tighter truncation
+error limit that the co-simulation bridges impose, saved under 1 % of the
+points and is not used.

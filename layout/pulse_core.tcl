@@ -26,7 +26,11 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# The centre is snapped first: rounding each edge alone can leave a cut one grid short
+# of its size, and magic then writes no cut for it.
 proc square {layer x y size} {
+    set x [snap_um $x]
+    set y [snap_um $y]
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -243,6 +247,9 @@ proc leaf {cell devices capacitors access} {
         if {$net eq "vdd"} { lappend ys $tap_top }
         if {$net eq "vss"} { lappend ys 0.4 }
         set side [expr {[dict exists $access $net] ? [dict get $access $net] : "none"}]
+
+        # signal ports keep two free slots between their columns, against coupling
+        set signal [expr {$side ne "none" && $net ni {vdd vss nbias pbias}}]
         if {$side in {bottom both}} { lappend ys 0.1 }
         if {$side in {top both}} { lappend ys [expr {$cell_height - 0.1}] }
         set low [tcl::mathfunc::min {*}$ys]
@@ -255,13 +262,14 @@ proc leaf {cell devices capacitors access} {
             if {$slot < 0 || $slot >= $slots} continue
             set free 1
             foreach use $taken {
-                lassign $use other other_low other_high
-                if {$other == $slot && $low < $other_high + 0.6 && $high > $other_low - 0.6} { set free 0 }
+                lassign $use other other_low other_high other_signal
+                set apart [expr {$signal && $other_signal ? 3 : 1}]
+                if {abs($other - $slot) < $apart && $low < $other_high + 0.6 && $high > $other_low - 0.6} { set free 0 }
             }
             if {$free} { set found $slot }
         }
         if {$found eq ""} { error "$cell: no column for $net" }
-        lappend taken [list $found $low $high]
+        lappend taken [list $found $low $high $signal]
         set column($net) [expr {0.6 + $found * $column_pitch}]
         set reach($net) [list $low $high]
     }
@@ -371,13 +379,13 @@ proc leaf {cell devices capacitors access} {
 proc delay_cell {} {
     set w_source_p 10; set l_source_p 0.5; set fold_p 4
     set w_core_p 2
-    set w_hold_p 0.3
-    set w_core_n 1
-    set w_enable_n 2
+    set w_hold_p 0.3; set l_hold_p 1
+    set w_core_n 1.6
+    set w_enable_n 3
     set w_source_n 4; set l_source_n 0.8; set fold_n 2
     leaf delay_cell [list \
         [list mps p $w_source_p $l_source_p source_p pbias vdd $fold_p] \
-        [list mph p $w_hold_p 0.13 out vdd vdd] \
+        [list mph p $w_hold_p $l_hold_p out vdd vdd] \
         [list mpc p $w_core_p 0.13 out in source_p] \
         [list mns n $w_source_n $l_source_n source_n nbias vss $fold_n] \
         [list mne n $w_enable_n 0.13 enable_n vdd source_n] \
@@ -389,13 +397,13 @@ proc delay_cell {} {
 proc delay_dummy {} {
     set w_source_p 10; set l_source_p 0.5; set fold_p 4
     set w_core_p 2
-    set w_hold_p 0.3
-    set w_core_n 1
-    set w_enable_n 2
+    set w_hold_p 0.3; set l_hold_p 1
+    set w_core_n 1.6
+    set w_enable_n 3
     set w_source_n 4; set l_source_n 0.8; set fold_n 2
     leaf delay_dummy [list \
         [list mps p $w_source_p $l_source_p vdd vdd vdd $fold_p] \
-        [list mph p $w_hold_p 0.13 vdd vdd vdd] \
+        [list mph p $w_hold_p $l_hold_p vdd vdd vdd] \
         [list mpc p $w_core_p 0.13 vdd vdd vdd] \
         [list mns n $w_source_n $l_source_n vss vss vss $fold_n] \
         [list mne n $w_enable_n 0.13 vss vss vss] \
@@ -461,14 +469,20 @@ proc input_stage {} {
     ] {} {tx_clk both tx_en both a0 both b0 both vdd both vss both}
 }
 
-proc interpolator {} {
+proc interpolator {{same 0}} {
     set w_mix_p 0.25; set w_mix_n 0.15
     set w_square_p 1.4; set w_square_n 0.6
     set w_second_p 2.8; set w_second_n 1.2
     set w_drive_p 5.6; set w_drive_n 2.4
     set c_mix 4
     set l 0.13
-    leaf interpolator [list \
+    set cell interpolator
+    set access {first top second bottom edge both vdd both vss both}
+    if {$same} {
+        set cell interpolator_same
+        set access {first top second top edge both vdd both vss both}
+    }
+    leaf $cell [list \
         [list mps3 p $w_drive_p $l edge square2 vdd] \
         [list mns3 n $w_drive_n $l edge square2 vss] \
         [list mps2 p $w_second_p $l square2 square1 vdd] \
@@ -479,7 +493,7 @@ proc interpolator {} {
         [list mnb n $w_mix_n $l mix second vss] \
         [list mpa p $w_mix_p $l mix first vdd] \
         [list mna n $w_mix_n $l mix first vss] \
-    ] [list [list cmix $c_mix $c_mix mix vss]] {first top second both edge both vdd both vss both}
+    ] [list [list cmix $c_mix $c_mix mix vss]] $access
 }
 
 # a mixer with one input held, as the interpolators load a tap
@@ -541,23 +555,23 @@ proc place {cell x y {flip 0}} {
 
 # The two chains face each other across the interpolator row, the lower chain mirrored,
 # and each tap load sits beside the cell that drives its tap. Every tap leaves its cell
-# on a metal4 column and runs on a metal3 track in the channel between the rows, and
-# all tap tracks are drawn to one length. The bias lines run on TopMetal2 over both
-# chain rows and meet left of them.
-proc pulse_core {} {
+# on a metal4 column and runs on a metal3 track in the channel between the rows, only
+# as long as its loads need. The bias lines run on TopMetal2 over both chain rows and
+# meet left of them.
+proc pulse_core {name {plan {}}} {
     global leaf cell_gap channel_pitch pad device
 
-    # a mirrored interpolator takes its first input from below
+    # a mirrored interpolator takes its first input from below, and one fed by a
+    # single tap takes both inputs from the side of that tap
     set middle {
-        {input_stage {tx_clk tx_clk tx_en tx_en a0 launch_a b0 launch_b}}
-        {interpolator {first a0 second a0 edge e0}}
+        {interpolator_same {first a0 second a0 edge e0}}
         {mixer_dummy_vdd {tap a0}}
         {interpolator {first a0 second b1 edge e1}}
-        {interpolator {first b1 second b1 edge e2} flip}
+        {interpolator_same {first b1 second b1 edge e2} flip}
         {interpolator {first b1 second a2 edge e3} flip}
-        {interpolator {first a2 second a2 edge e4}}
+        {interpolator_same {first a2 second a2 edge e4}}
         {interpolator {first a2 second b3 edge e5}}
-        {interpolator {first b3 second b3 edge e6} flip}
+        {interpolator_same {first b3 second b3 edge e6} flip}
         {mixer_dummy_vss {tap b3} flip}
     }
     set rows(upper) {
@@ -584,12 +598,11 @@ proc pulse_core {} {
         {delay_cell {in b3 out b4}}
         {tap_load {tap b4}}
     }
-    set upper_nets {launch_a pre_a a0 a1 a2 a3 a4 vdd vss}
-    set lower_nets {vdd launch_b pre_b b0 b1 b2 b3 b4 vss}
-    set taps {pre_a a0 a1 a2 a3 a4 pre_b b0 b1 b2 b3 b4}
+    set upper_nets {a0 a2 launch_a pre_a a1 a3 a4 vdd vss}
+    set lower_nets {vdd vss launch_b pre_b b0 b2 b4 b1 b3}
 
-    cellname create pulse_core
-    load pulse_core
+    cellname create $name
+    load $name
 
     # vertical plan
     set chain_height 0
@@ -600,20 +613,27 @@ proc pulse_core {} {
     foreach item $middle {
         set middle_height [expr {max($middle_height, $leaf([lindex $item 0],height))}]
     }
+    # channel rows counted from the interpolator side, one net a row unless planned
+    if {$plan eq ""} {
+        foreach net $upper_nets { dict set plan upper,$net [lsearch -exact $upper_nets $net] }
+        foreach net [lreverse $lower_nets] { dict set plan lower,$net [lsearch -exact [lreverse $lower_nets] $net] }
+    }
+    foreach side {upper lower} { set count($side) 0 }
+    dict for {key row} $plan {
+        set side [lindex [split $key ,] 0]
+        set count($side) [expr {max($count($side), $row + 1)}]
+    }
     set row_y(lower) 0
     set lower_bottom [expr {$chain_height + 1.0}]
-    set row_m [expr {$lower_bottom + [llength $lower_nets] * $channel_pitch + 1.2}]
+    set lower_top [expr {$lower_bottom + $count(lower) * $channel_pitch}]
+    set row_m [expr {$lower_top + 1.2}]
     set upper_bottom [expr {$row_m + $middle_height + 1.0}]
-    set row_y(upper) [expr {$upper_bottom + [llength $upper_nets] * $channel_pitch + 1.0}]
-    set index 0
-    foreach net $lower_nets {
-        set track(lower,$net) [expr {$lower_bottom + ($index + 0.5) * $channel_pitch}]
-        incr index
-    }
-    set index 0
+    set row_y(upper) [expr {$upper_bottom + $count(upper) * $channel_pitch + 1.0}]
     foreach net $upper_nets {
-        set track(upper,$net) [expr {$upper_bottom + ($index + 0.5) * $channel_pitch}]
-        incr index
+        set track(upper,$net) [expr {$upper_bottom + ([dict get $plan upper,$net] + 0.5) * $channel_pitch}]
+    }
+    foreach net $lower_nets {
+        set track(lower,$net) [expr {$lower_top - ([dict get $plan lower,$net] + 0.5) * $channel_pitch}]
     }
 
     # interpolator row
@@ -709,26 +729,47 @@ proc pulse_core {} {
         }
     }
 
-    # channel tracks, every tap track drawn to the length of the longest
+    # the input stage stands left of both chains, its bottom on the interpolator row,
+    # so that the shorter interpolators set the channel heights
+    set input_x [expr {min($row_left(upper), $row_left(lower), 0) - $cell_gap - $leaf(input_stage,width)}]
+    place input_stage $input_x $row_m
+    set input_right [expr {$input_x + $leaf(input_stage,width)}]
+    foreach {port net} {tx_clk tx_clk tx_en tx_en} {
+        set column_x [expr {$input_x + $leaf(input_stage,column,$port)}]
+        rect m4 [expr {$column_x - 0.1}] [expr {$row_m + 2.0}] [expr {$column_x + 0.1}] [expr {$row_m + 3.0}]
+        pin $net m4 $column_x [expr {$row_m + 2.5}]
+    }
+    foreach {port net} {b0 launch_b vdd vdd vss vss} {
+        set column_x [expr {$input_x + $leaf(input_stage,column,$port)}]
+        set joint [expr {$row_m - 0.4}]
+        wire m4 $column_x [expr {$row_m + 0.5}] $column_x $joint
+        stack $column_x $joint 2 4
+        wire m2 $column_x $joint $column_x [expr {$track(lower,$net) - 0.05}]
+        square via2 $column_x $track(lower,$net) 0.2
+        lappend connections [list lower $net $column_x]
+    }
+
+    # the upper launch leaves over the top of the stage and drops beside it
+    set column_x [expr {$input_x + $leaf(input_stage,column,a0)}]
+    set joint [expr {$row_m + $leaf(input_stage,height) + 0.4}]
+    set drop_x [expr {$input_right + 1.0}]
+    wire m4 $column_x [expr {$joint - 0.9}] $column_x $joint
+    stack $column_x $joint 3 4
+    wire m3 $column_x $joint $drop_x $joint
+    stack $drop_x $joint 3 4
+    wire m4 $drop_x $joint $drop_x [expr {$track(upper,launch_a) - 0.05}]
+    square via3 $drop_x $track(upper,launch_a) 0.2
+    lappend connections [list upper launch_a $drop_x]
+
+    # channel tracks
     foreach connection $connections {
         lassign $connection side net column_x
         lappend ends($side,$net) $column_x
-    }
-    set tap_length 0
-    foreach side {upper lower} {
-        foreach net $taps {
-            if {![info exists ends($side,$net)]} continue
-            set span [expr {[tcl::mathfunc::max {*}$ends($side,$net)] - [tcl::mathfunc::min {*}$ends($side,$net)]}]
-            set tap_length [expr {max($tap_length, $span)}]
-        }
     }
     foreach side {upper lower} {
         foreach net [expr {$side eq "upper" ? $upper_nets : $lower_nets}] {
             set left [expr {[tcl::mathfunc::min {*}$ends($side,$net)] - 0.05}]
             set right [expr {[tcl::mathfunc::max {*}$ends($side,$net)] + 0.05}]
-            if {[lsearch -exact $taps $net] >= 0} {
-                set right [expr {$left + $tap_length + 0.1}]
-            }
             set track_ends($side,$net) [list $left $right]
             wire m3 $left $track($side,$net) $right $track($side,$net)
         }
@@ -740,7 +781,7 @@ proc pulse_core {} {
     }
 
     # bias lines on TopMetal2, joined left of every row
-    set joint_x(nbias) [expr {min($row_left(upper), $row_left(lower), 0) - 4.0}]
+    set joint_x(nbias) [expr {$input_x - 4.0}]
     set joint_x(pbias) [expr {$joint_x(nbias) - 3.0}]
     foreach net {nbias pbias} {
         foreach side {upper lower} {
@@ -772,6 +813,35 @@ proc pulse_core {} {
         wire m3 [lindex $track_ends($side,$supply) 1] $supply_y $strap_x $supply_y
         stack $strap_x $supply_y 3 5
     }
+    return [array get track_ends]
+}
+
+# Nets whose tracks do not overlap share a channel row, the interpolator taps nearest
+# the interpolators, so that risers and the coupling between taps stay short.
+proc channel_rows {spans} {
+    set rows {}
+    foreach side {upper lower} order {
+        {a0 a2 launch_a pre_a a1 a3 a4 vdd vss}
+        {b1 b3 b4 b2 b0 pre_b launch_b vss vdd}
+    } {
+        set used {}
+        foreach net $order {
+            lassign [dict get $spans $side,$net] left right
+            set row 0
+            while 1 {
+                set free 1
+                foreach interval $used {
+                    lassign $interval other other_left other_right
+                    if {$other == $row && $left < $other_right + 1.0 && $right > $other_left - 1.0} { set free 0 }
+                }
+                if {$free} break
+                incr row
+            }
+            lappend used [list $row $left $right]
+            dict set rows $side,$net $row
+        }
+    }
+    return $rows
 }
 
 # leaf cells, then the core
@@ -779,10 +849,16 @@ delay_cell
 delay_dummy
 input_stage
 interpolator
+interpolator 1
 mixer_dummy vdd
 mixer_dummy vss
 tap_load
-pulse_core
+
+# a first draw finds the track spans, and the core is drawn again on shared rows
+set spans [pulse_core pulse_core_plan]
+load tap_load
+cellname delete pulse_core_plan
+pulse_core pulse_core [channel_rows $spans]
 gds write $out_dir/pulse_core.gds
 
 # flat copy for the layout plot

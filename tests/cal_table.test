@@ -41,15 +41,16 @@ proc threshold_of {text code} {
     return $value
 }
 
-# K = 6.75 makes the target exactly 160 cycles, and a 4 % step sets every
-# threshold at 160 x 1.02 = 163.2, so 163 (166 would mean a whole step)
+# K = 6.75 makes the target exactly 160 cycles, and counts 4 % apart make a
+# step of 1 - 1/1.04 = 3.85 %, so every threshold is 160 x 1.0192 = 163.1 and
+# reads 163 (166 would mean a whole step)
 test cal_table-1.1 {half a step above the target} -body {
     lassign [run_generator [write_table [geometric_table 1.04]] 6.75] status output sv spice
     list $status $output [threshold_of $sv 0] [threshold_of $sv 17] [threshold_of $sv 31] \
         [regexp {threshold_31=163} $spice]
 } -result {0 {target_cycles = 160.000} 163 163 163 1}
 
-# steps of 10 % below code 16 and 2 % from there: 168 and 161
+# counts 10 % apart up to code 16 and 2 % apart above: 167 and 161
 test cal_table-1.2 {each code keeps its own step, in both orders} -body {
     set rising {}
     set falling {}
@@ -67,7 +68,7 @@ test cal_table-1.2 {each code keeps its own step, in both orders} -body {
     lassign [run_generator [write_table $falling] 6.75] status2 - sv2
     list $status1 [threshold_of $sv1 3] [threshold_of $sv1 20] \
         $status2 [threshold_of $sv2 3] [threshold_of $sv2 20]
-} -result {0 168 161 0 161 168}
+} -result {0 167 161 0 161 167}
 
 # a larger K lowers the target, so the ring is trimmed slower
 test cal_table-1.3 {target follows K} -body {

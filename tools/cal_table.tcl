@@ -1,48 +1,19 @@
-source [file join [file dirname [file normalize [info script]]] pulse.tcl]
+source [file join [file dirname [file normalize [info script]]] ring.tcl]
 
 set usage "usage: tclsh cal_table.tcl -ring FILE -k RATIO -sv FILE -spice FILE"
 
-# ring table: code and window count, one line each, codes 0 to 31 in order
-proc read_ring_table {path} {
-    if {![file isfile $path]} {
-        pulse::fail "ring table $path does not exist"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-
-    set counts {}
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            pulse::fail "$path: expected code and count, got '$line'"
-        }
-        lassign $fields code count
-        if {![string is integer -strict $code] || $code != [llength $counts]} {
-            pulse::fail "$path: expected code [llength $counts], got '$code'"
-        }
-        if {![regexp $pulse::number $count] || $count <= 0} {
-            pulse::fail "$path: count for code $code is '$count', not a positive number"
-        }
-        lappend counts [expr {double($count)}]
-    }
-    if {[llength $counts] != 32} {
-        pulse::fail "$path holds [llength $counts] codes, not 32"
-    }
-    return $counts
-}
-
-# Each threshold sits half the relative step above the target, so the search
-# rounds to the nearest code instead of truncating. The step at code 31 is
-# taken from codes 30 and 31.
+# A trial code is kept while its count is at most its threshold, so the threshold
+# sits half the step from the code below above the target, and the search ends
+# on the code nearest the target instead of truncating. Code 0 is never a trial
+# and takes the step to code 1.
 proc thresholds {counts target} {
     set result {}
     for {set code 0} {$code < 32} {incr code} {
-        set lower [expr {min($code, 30)}]
-        set step [expr {([lindex $counts $lower+1] - [lindex $counts $lower]) / [lindex $counts $lower]}]
-        if {$step <= 0.0} {
+        set lower [expr {max($code - 1, 0)}]
+        if {[lindex $counts $lower+1] <= [lindex $counts $lower]} {
             pulse::fail "ring count does not rise from code $lower to [expr {$lower + 1}]"
         }
+        set step [ring::step $counts $lower]
         lappend result [expr {int(floor($target * (1.0 + $step / 2.0)))}]
     }
     return $result
@@ -60,7 +31,7 @@ proc main {arguments} {
     if {$ratio <= 0} {
         pulse::fail "-k must be positive, got $ratio"
     }
-    set counts [read_ring_table [dict get $options -ring]]
+    set counts [ring::read_table [dict get $options -ring]]
 
     # 160 ns window, 6.75 ghz centre
     set target [expr {160e-9 * 6.75e9 / $ratio}]

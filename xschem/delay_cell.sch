@@ -24,12 +24,12 @@ C {lab_pin.sym} 20 30 0 0 {name=l5 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNC l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l9 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 150 0 0 {name=l10 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 180 0 0 {name=l11 sig_type=std_logic lab=enable_n}
 C {lab_pin.sym} 20 150 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNE l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l13 sig_type=std_logic lab=enable_n}
 C {lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 20 330 0 0 {name=l15 sig_type=std_logic lab=source_n}

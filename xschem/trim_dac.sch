@@ -14,10 +14,10 @@ C {opin.sym} -400 -160 0 0 {name=p7 lab=pbias}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
 T {starving bias, unit current (vdd - vgs) / r} -400 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RREF w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RREF w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 sig_type=std_logic lab=reference}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MNR l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MNR l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l3 sig_type=std_logic lab=reference}
 C {lab_pin.sym} -20 -100 0 0 {name=l4 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 20 -70 0 0 {name=l5 sig_type=std_logic lab=vss}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 320 70 0 0 {name=l7 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 280 100 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 130 0 0 {name=l9 sig_type=std_logic lab=legB}
 C {lab_pin.sym} 320 100 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNUB l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNUB l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 0 {name=l11 sig_type=std_logic lab=legB}
 C {lab_pin.sym} 280 250 0 0 {name=l12 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 320 280 0 0 {name=l13 sig_type=std_logic lab=vss}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 770 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 730 0 0 0 {name=l28 sig_type=std_logic lab=code_b0}
 C {lab_pin.sym} 770 30 0 0 {name=l29 sig_type=std_logic lab=leg0}
 C {lab_pin.sym} 770 0 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNU0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNU0 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l31 sig_type=std_logic lab=leg0}
 C {lab_pin.sym} 580 250 0 0 {name=l32 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 620 280 0 0 {name=l33 sig_type=std_logic lab=vss}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1170 -30 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1130 0 0 0 {name=l48 sig_type=std_logic lab=code_b1}
 C {lab_pin.sym} 1170 30 0 0 {name=l49 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 1170 0 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MNU1 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MNU1 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 0 {name=l51 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 980 250 0 0 {name=l52 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 1020 280 0 0 {name=l53 sig_type=std_logic lab=vss}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1570 -30 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1530 0 0 0 {name=l68 sig_type=std_logic lab=code_b2}
 C {lab_pin.sym} 1570 30 0 0 {name=l69 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 1570 0 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=MNU2 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=MNU2 l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 220 0 0 {name=l71 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 1380 250 0 0 {name=l72 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 1420 280 0 0 {name=l73 sig_type=std_logic lab=vss}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1970 -30 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1930 0 0 0 {name=l88 sig_type=std_logic lab=code_b3}
 C {lab_pin.sym} 1970 30 0 0 {name=l89 sig_type=std_logic lab=leg3}
 C {lab_pin.sym} 1970 0 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MNU3 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MNU3 l=1u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 220 0 0 {name=l91 sig_type=std_logic lab=leg3}
 C {lab_pin.sym} 1780 250 0 0 {name=l92 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 1820 280 0 0 {name=l93 sig_type=std_logic lab=vss}
@@ -152,23 +152,29 @@ C {lab_pin.sym} 2370 -30 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2330 0 0 0 {name=l108 sig_type=std_logic lab=code_b4}
 C {lab_pin.sym} 2370 30 0 0 {name=l109 sig_type=std_logic lab=leg4}
 C {lab_pin.sym} 2370 0 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=MNU4 l=2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=MNU4 l=1u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 220 0 0 {name=l111 sig_type=std_logic lab=leg4}
 C {lab_pin.sym} 2180 250 0 0 {name=l112 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 2220 280 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 250 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPD l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPD l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l115 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 500 0 0 {name=l116 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 470 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 500 0 0 {name=l118 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MPM l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MPM l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 530 0 0 {name=l119 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 280 500 0 0 {name=l120 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 470 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 500 0 0 {name=l122 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MND l=0.8u w=2.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MND l=0.8u w=4.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 0 {name=l123 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 580 500 0 0 {name=l124 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 530 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 500 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=CP model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 720 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 780 0 0 {name=l128 sig_type=std_logic lab=pbias}
+C {sg13g2_pr/cap_cmim.sym} 300 750 0 0 {name=CN model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 720 0 0 {name=l129 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 300 780 0 0 {name=l130 sig_type=std_logic lab=vss}
