@@ -157,7 +157,8 @@ foreach k 1 3 5
   echo "interp_error_ps = $&error"
 end
 
-* windows at the switch gates, lobes 1 to 6, for tx_data high at 85 ns and low at 93 ns
+* windows at the switch gates, lobes 1 to 6, for tx_data high at 85 ns and low at 93 ns;
+* each is the first edge after the clock edge, so the slow corners' late windows are found
 let odd = 0
 let even = 0
 foreach polarity 0 1
@@ -168,15 +169,14 @@ foreach polarity 0 1
     set lobes = ( c.up b.dn a.up a.dn b.up c.dn )
     let from_t = 92.9e-9
   end
-  let to_t = from_t + 2e-9
   let k = 0
   foreach lobe $lobes
     let k = k + 1
     unlet nopen nclose popen pclose
-    meas tran nopen when v(xdrv.xslice_{$lobe}_nmos_open)=$&half rise=1 from=$&from_t to=$&to_t
-    meas tran nclose when v(xdrv.xslice_{$lobe}_nmos_close)=$&half fall=1 from=$&from_t to=$&to_t
-    meas tran popen when v(xdrv.xslice_{$lobe}_pmos_open)=$&half fall=1 from=$&from_t to=$&to_t
-    meas tran pclose when v(xdrv.xslice_{$lobe}_pmos_close)=$&half rise=1 from=$&from_t to=$&to_t
+    meas tran nopen when v(xdrv.xslice_{$lobe}_nmos_open)=$&half rise=1 from=$&from_t
+    meas tran nclose when v(xdrv.xslice_{$lobe}_nmos_close)=$&half fall=1 from=$&from_t
+    meas tran popen when v(xdrv.xslice_{$lobe}_pmos_open)=$&half fall=1 from=$&from_t
+    meas tran pclose when v(xdrv.xslice_{$lobe}_pmos_close)=$&half rise=1 from=$&from_t
     let nwidth = (nclose - nopen)*1e12
     let pwidth = (pclose - popen)*1e12
     echo "lobe_width_ps = $&nwidth"

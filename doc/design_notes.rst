@@ -249,3 +249,83 @@ was not needed. The KLU solver gave the same 10,841 points in 317 s, and
 ``top`` and ``ratio`` use it. ``xtrtol=7``, which lifts the tighter truncation
 error limit that the co-simulation bridges impose, saved under 1 % of the
 points and is not used.
+
+Starved delay constant over the corners
+---------------------------------------
+
+The ``ring`` bench fits D = T0 + S / (5 + code) to its 32 counts at every
+corner (``tools/ring_fit.tcl``, run of ``.ci/run`` on a clean clone of the
+second revision):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - T0, ps
+     - S, ps
+     - calibrated code
+     - step at that code
+   * - typical
+     - 58.8
+     - 767
+     - 5
+     - 5.4 %
+   * - slow
+     - 90.1
+     - 1294
+     - 22
+     - 1.2 %
+   * - fast
+     - 33.7
+     - 692
+     - 2
+     - 10.4 %
+   * - slow_hot
+     - 100.5
+     - 953
+     - 20
+     - 1.1 %
+
+S at slow_hot over S at fast is 1.38, inside the 1.6 that the resistor
+reference was chosen for. The calibrated codes still lie near the bottom of
+the range at fast and typical, where a base of five units makes each step
+large, so the step row is missed there.
+
+Interpolated lobes 3 and 4 short
+--------------------------------
+
+In the ``core`` bench lobes 3 and 4 are 48 to 52 ps at fast against 75 to 90 ps
+for the others. Lobes 3 and 4 span b1 to a2, which is one stage plus the skew
+between a0 and b0, and the two starved cells ahead of each chain leave a0 18 to
+27 ps ahead of b0 although the launch itself is within 2.4 ps. The drawn core
+shows the same spread (``edge_spread``, ``core_edges`` extracted and
+schematic).
+
+Pulse centre spread under mismatch
+----------------------------------
+
+The 40 mismatch samples of ``ratio`` at slow, code 16, give a sigma of 20 % of
+fc over the ring frequency, with ring frequencies from 0.653 to 0.691 GHz and
+pulse centres from 2.65 to 7.16 GHz. The spread is in the path
+from the taps to the windows (interpolators, squarers, crossbar and gate
+drivers), where slow starved taps are read by small gates, and the share of
+each block has not been measured yet.
+
+Window measures closing too early
+---------------------------------
+
+In the first clean-clone run the ``core`` bench measured each window edge
+within 2 ns of the clock edge, and at slow and slow_hot the class B and C
+windows close later than that, so the run stopped on a missing measure. Each
+window edge is now the first one after the clock edge, and the slow and
+slow_hot figures in the datasheet come from a rerun with that change.
+
+Falling-edge residue with the core's own edges
+----------------------------------------------
+
+With the core's squared edges in place of the sizing bench's inverter chain,
+the output after a falling edge of ``tx_clk`` is 3.6 to 3.8 % of the pulse at
+typical and fast and 7.4 to 8.7 % at slow and slow_hot (``core``), the same
+with and without a ``tx_data`` change, so it is the coupled ghost of the
+falling wave and not the select. The cancelling dummies on the opposite pad
+must be sized again against these edges.

@@ -29,16 +29,18 @@ measured figures, by reading and hand calculation, and ran no circuit.
      - breaks ``output_swing``
      - Two complementary chains, every window from taps of one chain through
        the same gates, boundaries within 5 ps.
-     - ``core`` (``lobe_width``, ``lobe_boundary``)
+     - ``core`` (``lobe_width``, ``lobe_boundary``, ``lobe_width_ratio``)
    * - R3
      - A truncating search on a 2:1 range ends 3 to 4.6 % low at fast.
      - costs centre margin
-     - Range of at least 2.4 and ``TARGET_CYCLES`` raised by half a step.
+     - Range of at least 2.4, and every threshold half a step above the
+       target (S2).
      - ``ring`` (``trim_range``), ``top`` at fast
    * - R4
      - Minimum gates on lobes 3 and 4 give a ratio sigma of 1.9 to 2.7 %.
      - breaks ``ratio_mismatch``
-     - Long-L starving legs, separate instances for every trim bit.
+     - One long-L starving device of each type in every cell, biased from
+       the shared DAC (S1, S3).
      - ``ratio``, 40 samples at slow
    * - R5
      - The ring stage driving the held node fights the hold through its
@@ -82,10 +84,11 @@ measured figures, by reading and hand calculation, and ran no circuit.
        wiring of the cell, which the silicon ring also has, and the centre can
        reach 7.4 GHz.
      - breaks ``centre_frequency`` on silicon
-     - When the core is drawn, the replica ring in every bench is built from
-       the extracted delay cell with its tap wiring, and K and
-       ``TARGET_CYCLES`` are taken from that pair.
-     - not built yet (pending ``layout_pulse_core``)
+     - The ring takes the drawn cell or its extracted tap capacitances, and K
+       and the threshold table are taken from that pair.
+     - not done yet: the core is drawn and extracted (``pulse_core``
+       configuration), but the whole circuit still simulates the schematic
+       core and ring (pending ``extracted_core_in_models``)
    * - C2
      - With the counted edge of ``ring_div`` undefined, counting rising edges
        of a divider whose top bit rises at cycle 4 reads 172 cycles as 180.

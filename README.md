@@ -2,60 +2,60 @@
 
 miyupulse is a fifth-derivative Gaussian impulse generator with BPSK for a wireless microcontroller on IHP SG13G2 (sg13_lv MOS only, one supply of 1.08 to 1.32 V, -40 to 85 C). It sends one carrier-free pulse centred near 6.75 GHz for each rising edge of `tx_clk`, with the polarity that `tx_data` selects, into a 100 ohm differential antenna. After every reset it trims its own stage delay: a replica ring built from the same current-starved delay cell is counted against `clk_ref` in a successive-approximation search, and the code that brings the ring to its target also puts the pulse centre on 6.75 GHz.
 
-This is a first cut. Every block is transistors and the whole circuit calibrates and sends BPSK symbols at the typical corner. The corners, the mismatch row, the behavioural model, the logic flow and the drawn core are open, and `signoff/pending` lists each of them with its reason and best figure.
+This is the second revision. The stage is two lobe widths long, the lobe edges between stages come from phase interpolators, one shared 5-bit DAC with a poly-resistor reference biases every delay cell, and the core (chains, interpolators and squarers) is drawn in Magic. Every block is transistors, and the whole circuit calibrates itself and sends BPSK symbols. The behavioural model, the logic's bench and flow, and the extracted core inside the whole circuit are open, and `signoff/pending` lists each open item with its reason and best figure.
 
 ## Block diagram
 
 ```
-            clk_ref rst_n                                   tx_clk tx_data
-                 |                                              |      |
-        +--------v---------+   code[4:0]   +-------------+      |      |
-        | miyupulse_cal    |-------------->| trim_buffer |      |      |
-        | (SystemVerilog,  |               +------+------+      |      |
-        |  d_cosim)        |     trim, trim_b     |             |      |
-        +--+----------^----+      +---------------+------+      |      |
-   ring_en |          | ring_div  |                      |      |      |
- ring_clear|          | div_state |                      |      |      |
-        +--v----------+----+      |  +-------------------v------v-+    |
-        | replica_ring     |<-----+  | pulse_core                 |    |
-        | 7 delay cells,   |         | input_stage, chains a and b|    |
-        | ring_divider     |         | (8 delay cells each),      |    |
-        +------------------+         | pulse_former (tap squarers)|    |
-                                     +-------------+--------------+    |
-                                         edge_a0..6, edge_b0..6        |
-                                     +-------------v--------------+    |
-                                     | bpsk_crossbar              |<---+
-                                     | tx_data latch, 24 edge     |
-                                     | multiplexers               |
-                                     +-------------+--------------+
-                                                   | 24 window-gate edges
-                                     +-------------v--------------+
-                                     | tx_driver                  |--> padp
-                                     | gate drivers, three series-|--> padn
-                                     | window H-bridge slices,    |
-                                     | ESD diodes, clamp, bias    |
-                                     +----------------------------+
+            clk_ref rst_n                                     tx_clk tx_data
+                 |                                               |      |
+        +--------v---------+  code[4:0]  +----------+            |      |
+        | miyupulse_cal    |------------>| trim_dac |            |      |
+        | (SystemVerilog,  |             +----+-----+            |      |
+        |  d_cosim)        |     nbias, pbias |                  |      |
+        +--+----------^----+     +------------+--------+         |      |
+   ring_en |          | ring_div |                     |         |      |
+ ring_clear|          | div_state|                     |         |      |
+        +--v----------+----+     |  +------------------v---------v-+    |
+        | replica_ring     |<----+  | pulse_core (drawn)           |    |
+        | 5 delay cells,   |        | input_stage, chains a and b, |    |
+        | tap loads,       |        | pulse_former (7 interpolators|    |
+        | ring_divider     |        | and squarers), tap loads     |    |
+        +------------------+        +--------------+---------------+    |
+                                           e0 .. e6 |                   |
+                                    +--------------v---------------+    |
+                                    | bpsk_crossbar                |<---+
+                                    | tx_data latch, 12 edge muxes |
+                                    +--------------+---------------+
+                                                   | open and close edges
+                                    +--------------v---------------+
+                                    | tx_driver                    |--> padp
+                                    | three driver_slice H-bridges,|--> padn
+                                    | ESD diodes, clamp, pad bias  |
+                                    +------------------------------+
 ```
 
 ## Results
 
-Schematic netlists with the kit's sg13_lv models, junction areas and estimated wire loads, and no layout is extracted yet. Every figure comes from `signoff run signoff/miyupulse.toml`, bench `top` unless named, and the datasheet (`doc/datasheet.rst`) gives the other corners.
+Every figure below is from schematic netlists with the kit's sg13_lv models, kit junction areas and 1.5 fF estimated on each tap, in the run of `.ci/run` on a clean clone of the second revision (`signoff run signoff/miyupulse.toml`, bench `top` unless named). The drawn core is extracted in its own configuration, and its figures are in the datasheet.
 
 | row | limit | typical | slow | fast | slow_hot |
 |---|---|---|---|---|---|
-| centre frequency, GHz | 6.3 to 7.2 | 6.69 to 6.88 | 4.95 to 5.17 | 6.50 to 6.64 | 4.93 to 4.98 |
-| -10 dB band, GHz | 3.1 to 10.6, span 2.0 | 3.61 to 9.88, span 5.95 to 6.26 | 2.48 to 7.68, span 4.75 to 5.06 | 3.79 to 9.49, span 5.39 to 5.71 | 2.51 to 7.45, span 4.49 to 4.94 |
-| differential swing, mVpp | 200 | 279 | 170 | 493 | 158 |
-| 0/180 correlation | -0.9 | -0.977 | -0.976 | -0.983 | -0.976 |
+| centre frequency, GHz | 6.3 to 7.2 | 6.98 to 6.99 | 6.70 to 6.78 | 7.28 | 6.55 to 6.61 |
+| lower -10 dB edge, GHz | 3.1 | 4.26 | 3.96 to 4.02 | 4.45 | 3.71 to 3.82 |
+| upper -10 dB edge, GHz | 10.6 | 9.69 to 9.71 | 9.45 to 9.53 | 10.10 to 10.11 | 9.39 to 9.41 |
+| -10 dB span, GHz | 2.0 | 5.43 to 5.45 | 5.49 to 5.51 | 5.66 | 5.59 to 5.68 |
+| differential swing, mVpp | 200 | 625 | 303 | 1033 | 316 |
+| 0/180 correlation | -0.9 | -0.9999 | -0.9974 | -0.9999 | -0.9985 |
 | symbols read wrong | 0 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
-| calibration time, ns | 1000 | 928 | 928 (clean-clone run, see below) | 928 | 928 |
-| trim code | 2 to 29 | 20 | 31 | 4 | 31 |
-| average power, mW | 5 (typical) | 0.97 | | | |
-| energy per pulse, pJ (stretch) | 10 | 3.9 | | | |
-| ratio sigma/mean at code 16 (`ratio`, 40 samples, clean-clone run) | 2 % (slow) | | 7.5 % | | |
-| ring start, ns (`ring`) | 1 | 0.32 | 0.45 | 0.22 | 0.48 |
+| calibration time, ns | 1000 | 928 | 928 | 928 | 928 |
+| trim code | 2 to 29 | 5 | 22 | 2 | 21 |
+| average power, mW | 5 (typical) | 3.67 | 2.56 | 5.41 | 2.57 |
+| energy per pulse, pJ (stretch) | 10 | 14.7 | 10.2 | 21.6 | 10.3 |
+| ratio sigma/mean at code 16 (`ratio`, 40 samples) | 2 % (slow) | | 20.2 % | | |
+| ring start, ns (`ring`) | 1 | 1.006 | 1.27 | 0.89 | 1.16 |
 
-Typical and fast meet every row of the specification. Slow and slow_hot end the search on code 31 with the stage still near 90 ps, so their centre frequency, lower band edge and swing are out, and the mismatch row is out at slow. `signoff/pending` gives each open row. In the recorded run the slow corner measured -36.7 ns for the calibration time, because `cal_done` pulsed during the supply ramp while the bridges were still undefined. The bench now measures the last rise of `cal_done`, and the run of `.ci/run` on a clean clone gave 928 ns at slow.
+The whole circuit calibrates itself and sends BPSK at every corner, with the centre frequency inside its limits except at fast, where the search ends on code 2 with a delay step of 10.4 % and the centre at 7.28 GHz. The mismatch row, the ring start-up and several rows of the project's own are missed, and `signoff/pending` gives each open row with its figure. The run took 1995 s and 10,232 CPU s on 8 cores.
 
 ## Ports
 
@@ -72,13 +72,13 @@ Typical and fast meet every row of the specification. Slow and slow_hot end the 
 
 ## Operation
 
-A rising edge of `tx_clk` passes the input stage when `tx_en` is high. The `tx_en` latch is open while `tx_clk` is low, so enabling or disabling never cuts a pulse. The input stage launches chain a with the true edge and chain b with the complement, and the taps `a0` to `a6` and `b0` to `b6` follow one stage delay apart. Every tap drives one small squarer in `pulse_former`, and every replica ring stage drives the same squarer, except the stage that feeds the divider, whose input gate is about 10 % larger.
+A rising edge of `tx_clk` passes the input stage when `tx_en` is high. The `tx_en` latch is open while `tx_clk` is low, so enabling or disabling never cuts a pulse. A matched complementary launch starts chain a with the true edge and chain b with the complement, and two starved cells ahead of each chain give the first taps `a0` and `b0` the same slow edges as the others. Every cell inverts, so `a0`, `b1`, `a2` and `b3` switch in the same direction one stage delay D apart. Seven interpolators of one structure give the edges `e0` to `e6` D/2 apart, a direct edge passing an interpolator with both inputs on one tap, and each edge is squared. The taps that feed no interpolator carry a `tap_load` cell, so every stage sees the same load.
 
-Each lobe is a window between the transitions of two adjacent taps of one chain (odd lobes on chain b, even lobes on chain a). The window is formed in the output bridge by a series pair of switches whose gates follow the two tap edges, three inverters to the NMOS gates and two to the PMOS gates. A 65 ps lobe formed as a pulse earlier in the path did not survive the gain stages, so the path carries edges until the switch gates. The BPSK crossbar selects, for each bridge diagonal of each weight class, the edges of the positive or the negative lobe. Its select is held by a `tx_data` latch open while `tx_clk` is low, so both polarities pass exactly one pass gate of the same size. The three slices carry weights 1, 0.44 and 0.06 for lobes 3 and 4, 2 and 5, and 1 and 6. The falling edge of `tx_clk` passes the chains with every window closed.
+Lobe k is the window between `e(k-1)` and `e(k)`. The windows are formed in the bridge: each bridge switch is a series pair whose gates follow buffered copies of the window's open and close edges, with the same gate count for both. The BPSK crossbar selects, for each diagonal of each weight class, the edges of the positive or the negative lobe. Its select is held by a `tx_data` latch that is transparent only while `tx_clk` is low and a late copy of `e6` is low too, so the select never moves while the falling wave is still passing the windows. The three `driver_slice` instances carry weights 1, 0.44 and 0.06 for lobes 3 and 4, 2 and 5, and 1 and 6. On the falling edge of `tx_clk` the edges fall in the same order and every window stays closed.
 
-The calibration runs after every release of `rst_n`. A two-stage synchroniser is followed by five bit decisions of 18 `clk_ref` cycles each: one cycle with the trial code applied and the divider cleared, 16 cycles with the ring running, and one cycle to read the count with the ring stopped. The ring divider counts ring cycles up from zero, `ring_div` is its top bit, and the logic counts the falling edges of `ring_div`, so the cycles in a window are 8 x count + `div_state`. A bit is cleared when the window holds more cycles than `TARGET_CYCLES`. The code is then held with `cal_done` and `tx_en` high, 93 cycles after release.
+The calibration runs after every release of `rst_n`. A two-stage synchroniser is followed by five bit decisions of 18 `clk_ref` cycles each: one cycle with the trial code applied and the divider cleared, 16 cycles with the ring running, and one cycle to read the count with the ring stopped. The ring divider counts ring cycles up from zero, `ring_div` is its top bit, and the logic counts the falling edges of `ring_div`, so the cycles in a window are 8 x count + `div_state`. A trial bit is kept while the window holds at most the threshold for the trial code. The code is then held with `cal_done` and `tx_en` high, 93 cycles after release.
 
-`TARGET_CYCLES = round(160 ns x 6.75 GHz / K) + 2`, where K is the ratio of pulse centre to ring frequency at code 16 from the `ratio` bench at typical, and the two counts raise the target by half a trim step because the search truncates. K was 6.29 at typical (`ratio`, code 16), which gives `TARGET_CYCLES = 174`.
+The 32 thresholds are written by `tools/cal_table.tcl` into `rtl/cal_table.svh` for the logic and `spice/cal_table.spice` for the benches. The target is 160 ns x 6.75 GHz / K cycles, where K is the pulse centre over the ring frequency from the `ratio` bench at typical at the calibrated code, and each threshold lies half the relative step from the code below above the target, so the search ends on the code nearest the target. The table in the project was made from the `ring` bench at typical with K = 9.27 (`ratio`, typical, code 6), which gives a target of 116.5 cycles.
 
 ## Building and testing
 
@@ -88,19 +88,25 @@ The project needs the machine's chip tools on the PATH (ngspice 45 with `vlnggen
 |---|---|
 | `make sim` | netlists the cells, builds the co-simulated logic, and runs `top` at typical through `signoff sim` |
 | `make plots` | redraws `doc/pulse.png` and `doc/spectrum.png` from the `top` run of `make sim` with `tools/plot_pulse.tcl` and gnuplot |
-| `make test` | builds everything, runs the Tcl measurement tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with an `N passed, N failed` line |
+| `make test` | builds everything (netlists, co-simulated logic, the drawn core's GDS and its LVS netlist), runs the Tcl tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with an `N passed, N failed` line |
+| `make layout` | draws `pulse_core` with Magic from `layout/pulse_core.tcl` into `build/layout/` |
+| `make layout-plot` | redraws `doc/pulse_core_layout.png` from the drawn core with `layout/plot.tcl` |
+| `make cal_table K=...` | writes `rtl/cal_table.svh` and `spice/cal_table.spice` from the `ring` run at typical of `signoff sim` and the K of a `ratio` run at the typical calibrated code |
+| `make crossings` | runs `ring`, `core` and one `ratio` sample without mismatch at the nine crossings of `crossings/crossings.toml`, outside CI |
 
-`.ci/run` installs the Debian packages it uses and calls `make test`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+`.ci/run` installs the Debian packages it uses, calls `make test`, and prints its own duration and CPU time after the test count. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Files
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: `delay_cell`, `input_stage`, `pulse_former`, `bpsk_crossbar`, `tx_driver`, `ring_divider`, `trim_buffer` |
-| `spice/` | `pulse_core`, `replica_ring`, the top `miyupulse`, and `cal_logic` (bridges and `d_cosim`) |
-| `rtl/` | `miyupulse_cal.sv`, its co-simulation wrapper and the `vlnggen` rule |
-| `benches/` | `top`, `ratio`, `ring` and `core` decks |
-| `tools/` | spectrum, correlation and polarity measurement of ngspice `wrdata` output |
-| `tests/` | tcltest tests of the measurement; the waveform files in `tests/cases/` are written by `tests/cases/make_cases.tcl` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet with its two plots (written by `tools/plot_pulse.tcl`), design review table and design notes |
+| `xschem/` | leaf cells: `delay_cell`, `trim_dac`, `input_stage`, `pulse_former` (with `interpolator`), `tap_load`, `bpsk_crossbar` (with `crossbar_mux`), `tx_driver` (with `driver_slice`), `ring_divider` (with `divider_stage`), `logic_buffer` |
+| `spice/` | `pulse_core`, `replica_ring`, the top `miyupulse`, `cal_logic` (bridges and `d_cosim`) and the generated `cal_table` |
+| `rtl/` | `miyupulse_cal.sv`, the generated `cal_table.svh`, the co-simulation wrapper and the `vlnggen` rule |
+| `benches/` | `top`, `ratio`, `ring`, `core` and `core_edges` decks |
+| `layout/` | the Magic script of the drawn core and its plot script |
+| `tools/` | spectrum, correlation and polarity measurement of ngspice `wrdata` output, the ring fit and the calibration table generator |
+| `tests/` | tcltest tests of the tools (the waveform files in `tests/cases/` are written by `tests/cases/make_cases.tcl`), and the planted layout fault in `tests/faults/` |
+| `crossings/` | the corners of the crossings run |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `doc/` | datasheet with its plots, design review table and design notes |
