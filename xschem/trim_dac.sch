@@ -14,24 +14,28 @@ C {opin.sym} -400 -160 0 0 {name=p7 lab=pbias}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
 T {starving bias, unit current (vdd - vgs) / r} -400 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RREF w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RREF w=0.5u l=62u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 sig_type=std_logic lab=reference}
+T {sets the unit, near 7 ua at typical} 60 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MNR l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l3 sig_type=std_logic lab=reference}
 C {lab_pin.sym} -20 -100 0 0 {name=l4 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 20 -70 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -100 0 0 {name=l6 sig_type=std_logic lab=vss}
+T {4 units, one finger per unit} 60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MNWB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l7 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 280 100 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 130 0 0 {name=l9 sig_type=std_logic lab=legB}
 C {lab_pin.sym} 320 100 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {base of 5 units, small for range at the slow corners} 360 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNUB l=1u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 0 {name=l11 sig_type=std_logic lab=legB}
 C {lab_pin.sym} 280 250 0 0 {name=l12 sig_type=std_logic lab=reference}
 C {lab_pin.sym} 320 280 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 250 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {one 1 um finger per unit, so legs scale exactly} 360 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=MPI0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -220 0 0 {name=l15 sig_type=std_logic lab=code_b0}
 C {lab_pin.sym} 580 -250 0 0 {name=l16 sig_type=std_logic lab=code0}
@@ -47,6 +51,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l23 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 580 0 0 0 {name=l24 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 620 30 0 0 {name=l25 sig_type=std_logic lab=leg0}
 C {lab_pin.sym} 620 0 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {steered, so the unit drains stay put} 660 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=MNX0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 730 0 0 0 {name=l28 sig_type=std_logic lab=code_b0}
@@ -162,6 +167,7 @@ C {lab_pin.sym} 20 530 0 0 {name=l115 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 500 0 0 {name=l116 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 470 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 500 0 0 {name=l118 sig_type=std_logic lab=vdd}
+T {twice a cell's starving pmos, for speed} 60 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MPM l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 530 0 0 {name=l119 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 280 500 0 0 {name=l120 sig_type=std_logic lab=pbias}
@@ -172,9 +178,11 @@ C {lab_pin.sym} 620 470 0 0 {name=l123 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 580 500 0 0 {name=l124 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 530 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 500 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=CP model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+T {cells get 0.85 of the sum, 1.7 times the pmos current} 660 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=CP model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 720 0 0 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 780 0 0 {name=l128 sig_type=std_logic lab=pbias}
-C {sg13g2_pr/cap_cmim.sym} 300 750 0 0 {name=CN model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+T {holds the bias while the cells switch} 60 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 750 0 0 {name=CN model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 720 0 0 {name=l129 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 300 780 0 0 {name=l130 sig_type=std_logic lab=vss}
