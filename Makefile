@@ -61,8 +61,8 @@ CROSSINGS := ss_cold ff_hot_low ff_hot_high sf_hot_low fs_hot_low sf_cold_high f
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,ring core ratio,build/crossings/$(bench).$(corner).log))
 
 crossings: $(CROSSING_RUNS)
-	@grep -H '^[a-z_]* = ' $(CROSSING_RUNS) >build/crossings/figures.txt || true
-	@grep -L '^[a-z_]* = ' $(CROSSING_RUNS) | sed 's/^/no figures: /'
+	@grep -H -E '^row |^[a-z]+ [a-z_]+: ' $(CROSSING_RUNS) >build/crossings/figures.txt || true
+	@grep -L -E '^[a-z]+ [a-z_]+: .*=' $(CROSSING_RUNS) | sed 's/^/no figures: /'
 
 build/crossings/%.log: all
 	@mkdir -p build/crossings

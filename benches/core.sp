@@ -63,7 +63,7 @@ stop when time = 48n
 stop when time = 60n
 stop when time = 72n
 stop when time = 84n
-tran 20p 109n uic
+tran 20p 111n uic
 let level = v(vdd)[length(v(vdd))-1]
 let half = level/2
 
@@ -105,7 +105,7 @@ echo "core_code = $code"
 let rise_from = 84.9e-9
 let rise_to = 86.9e-9
 let fall_from = 86.9e-9
-let fall_to = 89e-9
+let fall_to = 89.9e-9
 unlet launch_rise launch_fall a0_rise b0_fall a1_fall a2_rise b1_rise b2_fall a0_fall b0_rise
 meas tran launch_rise when v(xcore.launch_a)=$&half rise=1 from=$&rise_from to=$&rise_to
 meas tran launch_fall when v(xcore.launch_b)=$&half fall=1 from=$&rise_from to=$&rise_to
@@ -199,13 +199,18 @@ end
 let ratio = odd/even
 echo "lobe_width_ratio = $&ratio"
 
-* output on each falling edge against the pulse just before it
+* output on each falling edge against the pulse just before it; both windows start
+* 0.2 ns before e0 crosses after its clock edge and tile the period, because at the slow
+* corners the pulse outlasts the high half of tx_clk and its tail is no residue
+let latency = edge_rise0 - 85e-9
+let latency_ps = latency*1e12
+echo "edge_latency_ps = $&latency_ps"
 let vdiff = v(padp) - v(padn)
 foreach fall 87 91 95 99 103 107
-  let res_from = $fall*1e-9
-  let res_to = res_from + 1.9e-9
+  let res_from = $fall*1e-9 + latency - 0.2e-9
+  let res_to = res_from + 2e-9
   let pulse_from = res_from - 2e-9
-  let pulse_to = res_from - 0.1e-9
+  let pulse_to = res_from
   unlet residue pulse
   meas tran residue pp vdiff from=$&res_from to=$&res_to
   meas tran pulse pp vdiff from=$&pulse_from to=$&pulse_to

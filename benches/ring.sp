@@ -10,29 +10,30 @@ replica ring, trim dac and divider over every code
 vdd vdd 0 pwl(0 0 0.5n {vdd})
 vss vss 0 0
 
-* code through 1 kohm with 50 ps edges, the largest step both ways, then 10000 for the start and 31 down to 0
+* code through 1 kohm with 50 ps edges: 15 16 15 16 8 16 24 for the msb carry and the search's
+* largest moves, then 0 31 0 for full scale; the second run has 10000 for the start and 31 down to 0
 * The sweep powers up at code 31, where the bias charges fastest.
-vc4 code4_sweep 0 pwl(0 0 0.2n 0 0.25n {vdd} 156n {vdd} 156.05n 0) td={sweep_start}
-vs4 code4_source code4_sweep pwl(0 0 35n 0 35.05n {vdd} 65n {vdd} 65.05n 0) td={settle_start}
+vc4 code4_sweep 0 pwl(0 0 0.2n 0 0.25n {vdd} 175.25n {vdd} 175.3n 0) td={sweep_start}
+vs4 code4_source code4_sweep pwl(0 0 35n 0 35.05n {vdd} 65n {vdd} 65.05n 0 95n 0 95.05n {vdd} 125n {vdd} 125.05n 0 155n 0 155.05n {vdd} 215n {vdd} 215.05n 0 245n 0 245.05n {vdd} 275n {vdd} 275.05n 0) td={settle_start}
 rc4 code4_source code4 1k
-vc3 code3_sweep 0 pwl(0 0 0.2n 0 0.25n {vdd} 8n {vdd} 8.05n 0 40n 0 40.05n {vdd} 99.5n {vdd} 99.55n 0 156n 0 156.05n {vdd} 222n {vdd} 222.05n 0) td={sweep_start}
-vs3 code3_source code3_sweep pwl(0 0 0.2n 0 0.25n {vdd} 35n {vdd} 35.05n 0 65n 0 65.05n {vdd}) td={settle_start}
+vc3 code3_sweep 0 pwl(0 0 0.2n 0 0.25n {vdd} 8n {vdd} 8.05n 0 40n 0 40.05n {vdd} 108n {vdd} 108.05n 0 175.25n 0 175.3n {vdd} 255.25n {vdd} 255.3n 0) td={sweep_start}
+vs3 code3_source code3_sweep pwl(0 0 0.2n 0 0.25n {vdd} 35n {vdd} 35.05n 0 65n 0 65.05n {vdd} 95n {vdd} 95.05n 0 125n 0 125.05n {vdd} 155n {vdd} 155.05n 0 185n 0 185.05n {vdd} 215n {vdd} 215.05n 0 245n 0 245.05n {vdd} 275n {vdd} 275.05n 0) td={settle_start}
 rc3 code3_source code3 1k
-vc2 code2_sweep 0 pwl(0 0 0.2n 0 0.25n {vdd} 8n {vdd} 8.05n 0 40n 0 40.05n {vdd} 73n {vdd} 73.05n 0 99.5n 0 99.55n {vdd} 127n {vdd} 127.05n 0 156n 0 156.05n {vdd} 187.25n {vdd} 187.3n 0 222n 0 222.05n {vdd} 263.25n {vdd} 263.3n 0) td={sweep_start}
-vs2 code2_source code2_sweep pwl(0 0 0.2n 0 0.25n {vdd} 35n {vdd} 35.05n 0 65n 0 65.05n {vdd}) td={settle_start}
+vc2 code2_sweep 0 pwl(0 0 0.2n 0 0.25n {vdd} 8n {vdd} 8.05n 0 40n 0 40.05n {vdd} 76.75n {vdd} 76.8n 0 108n 0 108.05n {vdd} 140.5n {vdd} 140.55n 0 175.25n 0 175.3n {vdd} 213.25n {vdd} 213.3n 0 255.25n 0 255.3n {vdd} 302n {vdd} 302.05n 0) td={sweep_start}
+vs2 code2_source code2_sweep pwl(0 0 0.2n 0 0.25n {vdd} 35n {vdd} 35.05n 0 65n 0 65.05n {vdd} 95n {vdd} 95.05n 0 245n 0 245.05n {vdd} 275n {vdd} 275.05n 0) td={settle_start}
 rc2 code2_source code2 1k
-vc1 code1_sweep 0 pwl(0 0 0.2n 0 0.25n {vdd} 8n {vdd} 8.05n 0 40n 0 40.05n {vdd} 60n {vdd} 60.05n 0 73n 0 73.05n {vdd} 86n {vdd} 86.05n 0 99.5n 0 99.55n {vdd} 113n {vdd} 113.05n 0 127n 0 127.05n {vdd} 141.25n {vdd} 141.3n 0 156n 0 156.05n {vdd} 171.25n {vdd} 171.3n 0 187.25n 0 187.3n {vdd} 204n {vdd} 204.05n 0 222n 0 222.05n {vdd} 241.5n {vdd} 241.55n 0 263.25n 0 263.3n {vdd} 288.25n {vdd} 288.3n 0) td={sweep_start}
-vs1 code1_source code1_sweep pwl(0 0 0.2n 0 0.25n {vdd} 35n {vdd} 35.05n 0 65n 0 65.05n {vdd}) td={settle_start}
+vc1 code1_sweep 0 pwl(0 0 0.2n 0 0.25n {vdd} 8n {vdd} 8.05n 0 40n 0 40.05n {vdd} 61.25n {vdd} 61.3n 0 76.75n 0 76.8n {vdd} 92.25n {vdd} 92.3n 0 108n 0 108.05n {vdd} 124n {vdd} 124.05n 0 140.5n 0 140.55n {vdd} 157.5n {vdd} 157.55n 0 175.25n 0 175.3n {vdd} 194n {vdd} 194.05n 0 213.25n 0 213.3n {vdd} 233.5n {vdd} 233.55n 0 255.25n 0 255.3n {vdd} 278n {vdd} 278.05n 0 302n 0 302.05n {vdd} 327.25n {vdd} 327.3n 0) td={sweep_start}
+vs1 code1_source code1_sweep pwl(0 0 0.2n 0 0.25n {vdd} 35n {vdd} 35.05n 0 65n 0 65.05n {vdd} 95n {vdd} 95.05n 0 245n 0 245.05n {vdd} 275n {vdd} 275.05n 0) td={settle_start}
 rc1 code1_source code1 1k
-vc0 code0_sweep 0 pwl(0 0 0.2n 0 0.25n {vdd} 8n {vdd} 8.05n 0 40n 0 40.05n {vdd} 53.75n {vdd} 53.8n 0 60n 0 60.05n {vdd} 66.5n {vdd} 66.55n 0 73n 0 73.05n {vdd} 79.5n {vdd} 79.55n 0 86n 0 86.05n {vdd} 92.75n {vdd} 92.8n 0 99.5n 0 99.55n {vdd} 106.25n {vdd} 106.3n 0 113n 0 113.05n {vdd} 120n {vdd} 120.05n 0 127n 0 127.05n {vdd} 134n {vdd} 134.05n 0 141.25n 0 141.3n {vdd} 148.5n {vdd} 148.55n 0 156n 0 156.05n {vdd} 163.5n {vdd} 163.55n 0 171.25n 0 171.3n {vdd} 179.25n {vdd} 179.3n 0 187.25n 0 187.3n {vdd} 195.5n {vdd} 195.55n 0 204n 0 204.05n {vdd} 212.75n {vdd} 212.8n 0 222n 0 222.05n {vdd} 231.5n {vdd} 231.55n 0 241.5n 0 241.55n {vdd} 252n {vdd} 252.05n 0 263.25n 0 263.3n {vdd} 275.25n {vdd} 275.3n 0 288.25n 0 288.3n {vdd} 302.5n {vdd} 302.55n 0) td={sweep_start}
-vs0 code0_source code0_sweep pwl(0 0 0.2n 0 0.25n {vdd} 35n {vdd} 35.05n 0 65n 0 65.05n {vdd}) td={settle_start}
+vc0 code0_sweep 0 pwl(0 0 0.2n 0 0.25n {vdd} 8n {vdd} 8.05n 0 40n 0 40.05n {vdd} 53.75n {vdd} 53.8n 0 61.25n 0 61.3n {vdd} 69n {vdd} 69.05n 0 76.75n 0 76.8n {vdd} 84.5n {vdd} 84.55n 0 92.25n 0 92.3n {vdd} 100n {vdd} 100.05n 0 108n 0 108.05n {vdd} 116n {vdd} 116.05n 0 124n 0 124.05n {vdd} 132.25n {vdd} 132.3n 0 140.5n 0 140.55n {vdd} 149n {vdd} 149.05n 0 157.5n 0 157.55n {vdd} 166.25n {vdd} 166.3n 0 175.25n 0 175.3n {vdd} 184.5n {vdd} 184.55n 0 194n 0 194.05n {vdd} 203.5n {vdd} 203.55n 0 213.25n 0 213.3n {vdd} 223.25n {vdd} 223.3n 0 233.5n 0 233.55n {vdd} 244.25n {vdd} 244.3n 0 255.25n 0 255.3n {vdd} 266.5n {vdd} 266.55n 0 278n 0 278.05n {vdd} 289.75n {vdd} 289.8n 0 302n 0 302.05n {vdd} 314.5n {vdd} 314.55n 0 327.25n 0 327.3n {vdd} 340.5n {vdd} 340.55n 0) td={sweep_start}
+vs0 code0_source code0_sweep pwl(0 0 0.2n 0 0.25n {vdd} 35n {vdd} 35.05n 0 65n 0 65.05n {vdd} 95n {vdd} 95.05n 0 245n 0 245.05n {vdd} 275n {vdd} 275.05n 0) td={settle_start}
 rc0 code0_source code0 1k
 xdac code4 code3 code2 code1 code0 nbias pbias vdd vss trim_dac
 
 * ring cleared until its enable, run with the chains and through the sweep
 vclear clear_source 0 pwl(0 {vdd} 19n {vdd} 19.05n 0) td={sweep_start}
 rclear clear_source ring_clear 200
-ven enable_source 0 pwl(0 0 20n 0 20.05n {vdd} 318.75n {vdd} 318.8n 0) td={sweep_start}
+ven enable_source 0 pwl(0 0 20n 0 20.05n {vdd} 354.25n {vdd} 354.3n 0) td={sweep_start}
 ren enable_source ring_en 200
 xring ring_en ring_clear nbias pbias ring_div div_state2 div_state1 div_state0 vdd vss replica_ring
 
@@ -73,10 +74,11 @@ set num_threads=1
 save vdd nbias pbias ring_en ring_div div_state2 div_state1 div_state0 xring.stage1 xring.stage2
 
 * nothing switches in the first run but the code, so it keeps a 200 ps step limit
-tran 20p 95n 0 200p uic
+tran 20p 305n 0 200p uic
 let half = v(vdd)[length(v(vdd))-1]/2
 let settle = 0
-foreach step 35n 65n
+let settle_full_scale = 0
+foreach step 35n 65n 95n 125n 155n 185n 215n 245n 275n
   let later = $step + 10n
   let final = $step + 30n
   meas tran n_later find v(nbias) at=$&later
@@ -85,19 +87,31 @@ foreach step 35n 65n
   meas tran p_final find v(pbias) at=$&final
   let n_error = 100*abs(n_later - n_final)/n_final
   let p_error = 100*abs(p_later - p_final)/(2*half - p_final)
-  if n_error gt settle
-    let settle = n_error
+  let error = n_error
+  if p_error gt error
+    let error = p_error
   end
-  if p_error gt settle
-    let settle = p_error
+  if $step gt 200n
+    if error gt settle_full_scale
+      let settle_full_scale = error
+    end
+  else
+    if error gt settle
+      let settle = error
+    end
   end
 end
 echo "bias_settle_pct = $&settle"
+echo "bias_settle_full_scale_pct = $&settle_full_scale"
 
 alterparam settle_start=1
 alterparam sweep_start=0
 reset
-tran 20p 323.85n uic
+
+* The dac's output current is read inside the kit's mos subcircuit, so the name follows
+* the kit, and it is saved again because a reset drops saved device quantities.
+save vdd nbias pbias ring_en ring_div div_state2 div_state1 div_state0 xring.stage1 xring.stage2 @n.xdac.xmnd.nsg13_lv_nmos[ids]
+tran 20p 359.35n uic
 let half = v(vdd)[length(v(vdd))-1]/2
 
 * first full swing at the divider input after the enable, at code 10000 as in the first window
@@ -107,14 +121,19 @@ meas tran swing_at when v(xring.stage1)=$&high rise=1 from=$&enable_at
 let start_ns = (swing_at - enable_at)*1e9
 echo "start_ns = $&start_ns"
 
-* period over the whole cycles at the end of each code's segment
-compose measure_from values 310n 294.75n 281.25n 269n 257.5n 246.5n 236.25n 226.5n 217.25n 208.25n 199.5n 191.25n 183n 175.25n 167.25n 159.75n 152.25n 144.75n 137.5n 130.5n 123.5n 116.5n 109.5n 102.75n 96.25n 89.5n 82.75n 76.25n 69.75n 63.25n 56.75n 50.75n
-compose measure_to values 318.75n 302.5n 288.25n 275.25n 263.25n 252n 241.5n 231.5n 222n 212.75n 204n 195.5n 187.25n 179.25n 171.25n 163.5n 156n 148.5n 141.25n 134n 127n 120n 113n 106.25n 99.5n 92.75n 86n 79.5n 73n 66.5n 60n 53.75n
+* period over the whole cycles at the end of each code's segment, which holds at least
+* 2.4 periods at the slowest corner
+compose measure_from values 345n 331.75n 319n 306.5n 294.25n 282.5n 271n 259.75n 248.75n 238n 227.75n 217.75n 208n 198.5n 189n 179.75n 170.75n 162n 153.5n 145n 136.75n 128.5n 120.5n 112.5n 104.5n 96.75n 89n 81.25n 73.5n 65.75n 58.25n 50.75n
+compose measure_to values 354.25n 340.5n 327.25n 314.5n 302n 289.75n 278n 266.5n 255.25n 244.25n 233.5n 223.25n 213.25n 203.5n 194n 184.5n 175.25n 166.25n 157.5n 149n 140.5n 132.25n 124n 116n 108n 100n 92.25n 84.5n 76.75n 69n 61.25n 53.75n
 let counts = vector(32)
+let currents = vector(32)
+let dac_output = abs(@n.xdac.xmnd.nsg13_lv_nmos[ids])
 let code = 0
 while code < 32
   let from = measure_from[code]
   let to = measure_to[code]
+  meas tran dac_mean avg dac_output from=$&from to=$&to
+  let currents[code] = dac_mean*1e6
   meas tran first when v(xring.stage1)=$&half fall=1 from=$&from to=$&to
   meas tran second when v(xring.stage1)=$&half fall=2 from=$&from to=$&to
   meas tran final when v(xring.stage1)=$&half fall=LAST from=$&from to=$&to
@@ -124,11 +143,14 @@ while code < 32
 end
 
 echo "* code and cycles in a 160 ns window" > ring_table.txt
+echo "* code and dac output current in ua, mean over the code's segment" > dac_table.txt
 let code = 0
 while code < 32
   let count = counts[code]
+  let current = currents[code]
   echo "ring_count_per_code = $&count"
   echo "$&code $&count" >> ring_table.txt
+  echo "$&code $&current" >> dac_table.txt
   let code = code + 1
 end
 let trim_range = counts[31]/counts[0]
@@ -151,7 +173,7 @@ echo "rise_ps = $&rise_ps"
 
 * full-swing cycles at the divider input against the count, read after the ring has stopped
 * A stop can leave a partial pulse, which is no ring cycle, so a cycle must reach 90 % of vdd.
-let read_at = 323.75n
+let read_at = 359.25n
 let stage_high = v(xring.stage1) gt high
 let divided_above = v(ring_div) gt half
 let last = length(stage_high) - 1

@@ -329,3 +329,30 @@ typical and fast and 7.4 to 8.7 % at slow and slow_hot (``core``), the same
 with and without a ``tx_data`` change, so it is the coupled ghost of the
 falling wave and not the select. The cancelling dummies on the opposite pad
 must be sized again against these edges.
+
+Tap wiring of the drawn core
+----------------------------
+
+The drawn core (``layout/pulse_core.tcl``, extracted with ``signoff extract
+signoff/pulse_core.toml pulse_core``) puts 20.1 to 22.0 fF of wiring on the
+interpolator taps a0, b1, a2 and b3, 16.6 to 18.3 fF on the loaded taps and
+the cells ahead of the chains, and 12.3 to 13.1 fF on the end taps a4 and
+b4, against the 1.5 fF that the schematic estimates. At trim code 16 and
+typical, ``core_edges`` gives edge spacings of 111 to 132 ps on the extracted
+core against 40 to 52 ps on the schematic, so the drawn stage is about 2.6
+times slower.
+
+Every cell port reaches its net through an m4 riser and an m3 channel track,
+so even the end taps, which join two neighbouring cells, carry 12 fF, more
+than half of it to the supplies. It is not the coupling between neighbouring
+tracks: with the channel pitch doubled from 1 to 2 um (scratch layout, same
+extraction), the taps carried 12.6 to 22.0 fF and the edge spacings grew to
+122 to 158 ps at typical. Widening the five main devices of the delay cell does
+not make up for it: in scratch runs of ``core_edges`` on the schematic with
+the extracted capacitance on each tap, twice the widths spread the six edge
+spacings to 2.15 times their smallest at typical and 2.18 at slow, and three
+times the widths to 5.5 at typical, with some edges lost at slow, because the
+launch and the interpolators do not scale with the cell. The layout is to be
+redrawn with neighbouring cells joined in the row, only the four interpolator
+taps in the channel, and the complementary taps given the same wire. Until
+then the whole-circuit configuration simulates the schematic core.

@@ -420,8 +420,8 @@ proc input_stage {} {
     set w_first_p 1.4; set w_first_n 0.6
     set w_cross_p 1.05; set w_cross_n 0.45
     set w_second_p 2.1; set w_second_n 0.9
-    set w_last_p 2.5; set w_last_n 1.2
-    set w_cross_last_p 1.4; set w_cross_last_n 0.6
+    set w_last_p 2.4; set w_last_n 1.2
+    set w_cross_last_p 1.35; set w_cross_last_n 0.6
     set l 0.13
     leaf input_stage [list \
         [list mpck p $w_clock_p $l clk_b tx_clk vdd] \

@@ -156,4 +156,64 @@ test input-1.9 {thresholds for some codes only} -body {
     lindex [run_fit $table [threshold_file [lrepeat 20 120]]] 0
 } -result 1
 
+# a dac whose current grows 7 % a code, with counts of t0 + s / units and 5.5 units at code 0
+proc run_dac_fit {table cal dac_lines} {
+    set dac [write_temp dac_table.txt $dac_lines]
+    set status [catch {exec [info nameofexecutable] $::fit_script -table $table -cal $cal -base 5.5 -dac $dac 2>@1} output]
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return [list $status $output $figures]
+}
+
+proc numbered {values} {
+    set lines {}
+    set code 0
+    foreach value $values {
+        lappend lines [format "%d %.6f" $code $value]
+        incr code
+    }
+    return $lines
+}
+
+set currents {}
+set dac_counts {}
+for {set code 0} {$code < 32} {incr code} {
+    set current [expr {30.0 * 1.07 ** $code}]
+    lappend currents $current
+    lappend dac_counts [expr {16000.0 / (40.0 + 900.0 / (5.5 * $current / 30.0))}]
+}
+set dac_table [table_file $dac_counts]
+
+test dac-1.1 {known t0 and s come back through the dac table} -body {
+    set result [run_dac_fit $dac_table [target_file 120] [numbered $currents]]
+    list [lindex $result 0] [format %.2f [figure $result t0_ps]] [format %.0f [figure $result s_ps]]
+} -result {0 40.00 900}
+
+test dac-1.2 {without the dac table the linear units miss t0} -body {
+    set result [run_fit $dac_table [target_file 120] 5.5]
+    expr {abs([figure $result t0_ps] - 40.0) > 1.0}
+} -result 1
+
+test dac-2.1 {current that falls from one code to the next} -body {
+    lindex [run_dac_fit $dac_table [target_file 120] [numbered [lreverse $currents]]] 0
+} -result 1
+
+test dac-2.2 {garbled current} -body {
+    set lines [numbered $currents]
+    lset lines 7 "7 4x.1"
+    lindex [run_dac_fit $dac_table [target_file 120] $lines] 0
+} -result 1
+
+test dac-2.3 {dac table cut short} -body {
+    lindex [run_dac_fit $dac_table [target_file 120] [numbered [lrange $currents 0 30]]] 0
+} -result 1
+
+test dac-2.4 {missing dac table} -body {
+    set missing [file join [temporaryDirectory] no_dac.txt]
+    set status [catch {exec [info nameofexecutable] $::fit_script -table $dac_table -cal [target_file 120] -base 5.5 -dac $missing 2>@1}]
+    set status
+} -result 1
+
 cleanupTests

@@ -73,17 +73,18 @@ proc ring::read_thresholds {path} {
     return $thresholds
 }
 
-# least squares of D = t0 + s / (base + code), with D from the count
-proc ring::fit {counts base} {
+# least squares of D = t0 + s / units, with D from the count and units the dac
+# current of each code in base units
+proc ring::fit {counts units} {
     variable window_ps
     set n [llength $counts]
     set sum_x 0.0
     set sum_y 0.0
     set sum_xx 0.0
     set sum_xy 0.0
-    for {set code 0} {$code < $n} {incr code} {
-        set x [expr {1.0 / ($base + $code)}]
-        set y [expr {$window_ps / [lindex $counts $code]}]
+    foreach count $counts unit $units {
+        set x [expr {1.0 / $unit}]
+        set y [expr {$window_ps / $count}]
         set sum_x [expr {$sum_x + $x}]
         set sum_y [expr {$sum_y + $y}]
         set sum_xx [expr {$sum_xx + $x * $x}]

@@ -388,65 +388,65 @@ T {open devices sit at the pads, so a floating middle node never shares its char
 T {inner widths give all four gate nodes the same load} 1200 -220 0 0 0.2 0.2 {}
 T {cancelling dummies} 1200 -120 0 0 0.2 0.2 {}
 T {each open device releases its channel charge on the falling edge, and its dummy on the other pad releases as much} 1200 -80 0 0 0.2 0.2 {}
-T {0.25 and 0.6 of the pmos and nmos widths, set on the residue at the slow corner} 1200 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 20 0 0 {name=MPUPCANCEL l=0.13u w=\{22u*weight\} ng=\{max(1,floor(8*weight+0.5))\} m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.375 and 0.72 of the pmos and nmos widths, set on the residue with the core's own edges at every corner} 1200 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 20 0 0 {name=MPUPCANCEL l=0.13u w=\{33u*weight\} ng=\{max(1,floor(12*weight+0.5))\} m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -10 0 0 {name=l289 sig_type=std_logic lab=padn}
 C {lab_pin.sym} 1180 20 0 0 {name=l290 sig_type=std_logic lab=up_pmos_open}
 C {lab_pin.sym} 1220 50 0 0 {name=l291 sig_type=std_logic lab=padn}
 C {lab_pin.sym} 1220 20 0 0 {name=l292 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 20 0 0 {name=MNUPCANCEL l=0.13u w=\{23u*weight\} ng=\{max(1,floor(10*weight+0.5))\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 20 0 0 {name=MNUPCANCEL l=0.13u w=\{27.6u*weight\} ng=\{max(1,floor(12*weight+0.5))\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -10 0 0 {name=l293 sig_type=std_logic lab=padp}
 C {lab_pin.sym} 1380 20 0 0 {name=l294 sig_type=std_logic lab=up_nmos_open}
 C {lab_pin.sym} 1420 50 0 0 {name=l295 sig_type=std_logic lab=padp}
 C {lab_pin.sym} 1420 20 0 0 {name=l296 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 20 0 0 {name=MPDNCANCEL l=0.13u w=\{22u*weight\} ng=\{max(1,floor(8*weight+0.5))\} m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 20 0 0 {name=MPDNCANCEL l=0.13u w=\{33u*weight\} ng=\{max(1,floor(12*weight+0.5))\} m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -10 0 0 {name=l297 sig_type=std_logic lab=padp}
 C {lab_pin.sym} 1580 20 0 0 {name=l298 sig_type=std_logic lab=dn_pmos_open}
 C {lab_pin.sym} 1620 50 0 0 {name=l299 sig_type=std_logic lab=padp}
 C {lab_pin.sym} 1620 20 0 0 {name=l300 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 20 0 0 {name=MNDNCANCEL l=0.13u w=\{23u*weight\} ng=\{max(1,floor(10*weight+0.5))\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 20 0 0 {name=MNDNCANCEL l=0.13u w=\{27.6u*weight\} ng=\{max(1,floor(12*weight+0.5))\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -10 0 0 {name=l301 sig_type=std_logic lab=padn}
 C {lab_pin.sym} 1780 20 0 0 {name=l302 sig_type=std_logic lab=dn_nmos_open}
 C {lab_pin.sym} 1820 50 0 0 {name=l303 sig_type=std_logic lab=padn}
 C {lab_pin.sym} 1820 20 0 0 {name=l304 sig_type=std_logic lab=vss}
 T {class balance} 1200 160 0 0 0.2 0.2 {}
-T {tops each gate node up to its load at weight 1, widths set for equal driver delay in slices a and c rather than equal charge} 1200 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 320 0 0 {name=MPUPOPENLOAD l=0.13u w=\{75u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tops each gate node up to its load at weight 1, widths set for equal driver delay in slices a and c rather than equal charge; the fixed part on the close gates is a quarter of the dummy width added on the open gates, which centres the window gaps over the corners} 1200 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 320 0 0 {name=MPUPOPENLOAD l=0.13u w=\{77.8u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 0 {name=l305 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 320 0 0 {name=l306 sig_type=std_logic lab=up_pmos_open}
 C {lab_pin.sym} 1220 350 0 0 {name=l307 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 320 0 0 {name=l308 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=MPUPCLOSELOAD l=0.13u w=\{48u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=MPUPCLOSELOAD l=0.13u w=\{48u*(1.02-weight)+2.8u\} ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 290 0 0 {name=l309 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 320 0 0 {name=l310 sig_type=std_logic lab=up_pmos_close}
 C {lab_pin.sym} 1420 350 0 0 {name=l311 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 320 0 0 {name=l312 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 320 0 0 {name=MNUPOPENLOAD l=0.13u w=\{52u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 320 0 0 {name=MNUPOPENLOAD l=0.13u w=\{53.2u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 290 0 0 {name=l313 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 320 0 0 {name=l314 sig_type=std_logic lab=up_nmos_open}
 C {lab_pin.sym} 1620 350 0 0 {name=l315 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 320 0 0 {name=l316 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 320 0 0 {name=MNUPCLOSELOAD l=0.13u w=\{45u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 320 0 0 {name=MNUPCLOSELOAD l=0.13u w=\{45u*(1.02-weight)+1.2u\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 290 0 0 {name=l317 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 320 0 0 {name=l318 sig_type=std_logic lab=up_nmos_close}
 C {lab_pin.sym} 1820 350 0 0 {name=l319 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 320 0 0 {name=l320 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 470 0 0 {name=MPDNOPENLOAD l=0.13u w=\{75u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 470 0 0 {name=MPDNOPENLOAD l=0.13u w=\{77.8u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 440 0 0 {name=l321 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 470 0 0 {name=l322 sig_type=std_logic lab=dn_pmos_open}
 C {lab_pin.sym} 1220 500 0 0 {name=l323 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 470 0 0 {name=l324 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 470 0 0 {name=MPDNCLOSELOAD l=0.13u w=\{48u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 470 0 0 {name=MPDNCLOSELOAD l=0.13u w=\{48u*(1.02-weight)+2.8u\} ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 440 0 0 {name=l325 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 470 0 0 {name=l326 sig_type=std_logic lab=dn_pmos_close}
 C {lab_pin.sym} 1420 500 0 0 {name=l327 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 470 0 0 {name=l328 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 470 0 0 {name=MNDNOPENLOAD l=0.13u w=\{52u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 470 0 0 {name=MNDNOPENLOAD l=0.13u w=\{53.2u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 440 0 0 {name=l329 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 470 0 0 {name=l330 sig_type=std_logic lab=dn_nmos_open}
 C {lab_pin.sym} 1620 500 0 0 {name=l331 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 470 0 0 {name=l332 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 470 0 0 {name=MNDNCLOSELOAD l=0.13u w=\{45u*(1.02-weight)\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 470 0 0 {name=MNDNCLOSELOAD l=0.13u w=\{45u*(1.02-weight)+1.2u\} ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 440 0 0 {name=l333 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 470 0 0 {name=l334 sig_type=std_logic lab=dn_nmos_close}
 C {lab_pin.sym} 1820 500 0 0 {name=l335 sig_type=std_logic lab=vss}

@@ -185,18 +185,18 @@ C {lab_pin.sym} 1920 770 0 0 {name=l133 sig_type=std_logic lab=launch_a2}
 C {lab_pin.sym} 1880 800 0 0 {name=l134 sig_type=std_logic lab=launch_b2}
 C {lab_pin.sym} 1920 830 0 0 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 800 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=MPA3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=MPA3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 370 0 0 {name=l137 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 400 0 0 {name=l138 sig_type=std_logic lab=launch_a2}
 C {lab_pin.sym} 2320 430 0 0 {name=l139 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 2320 400 0 0 {name=l140 sig_type=std_logic lab=vdd}
-T {p to n set so that a0 rising meets b0 falling at mid supply} 2360 390 0 0 0.2 0.2 {}
+T {p to n set so that a0 rising meets b0 falling at mid supply, within 1.2 ps at every corner} 2360 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 500 0 0 {name=MNA3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 470 0 0 {name=l141 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 2280 500 0 0 {name=l142 sig_type=std_logic lab=launch_a2}
 C {lab_pin.sym} 2320 530 0 0 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 500 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 400 0 0 {name=MPB3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 400 0 0 {name=MPB3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 370 0 0 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2580 400 0 0 {name=l146 sig_type=std_logic lab=launch_b2}
 C {lab_pin.sym} 2620 430 0 0 {name=l147 sig_type=std_logic lab=b0}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 2620 470 0 0 {name=l149 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 2580 500 0 0 {name=l150 sig_type=std_logic lab=launch_b2}
 C {lab_pin.sym} 2620 530 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 500 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 700 0 0 {name=MPXA3 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 700 0 0 {name=MPXA3 l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 670 0 0 {name=l153 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 700 0 0 {name=l154 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 2320 730 0 0 {name=l155 sig_type=std_logic lab=b0}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 2320 770 0 0 {name=l157 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 2280 800 0 0 {name=l158 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 2320 830 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 800 0 0 {name=l160 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 700 0 0 {name=MPXB3 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 700 0 0 {name=MPXB3 l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 670 0 0 {name=l161 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2580 700 0 0 {name=l162 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 2620 730 0 0 {name=l163 sig_type=std_logic lab=a0}
