@@ -16,31 +16,46 @@ proc ring::read_lines {path what} {
     return [split $text \n]
 }
 
-# code and window count, one line each, codes 0 to 31 in order
-proc ring::read_table {path} {
+# code and a positive value, one line each, codes 0 to 31 in order
+proc ring::read_per_code {path what quantity} {
     variable codes
-    set counts {}
-    foreach line [read_lines $path "ring table"] {
+    set values {}
+    foreach line [read_lines $path $what] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "*"} {
             continue
         }
         if {[llength $fields] != 2} {
-            pulse::fail "$path: expected code and count, got '$line'"
+            pulse::fail "$path: expected code and $quantity, got '$line'"
         }
-        lassign $fields code count
-        if {![string is integer -strict $code] || $code != [llength $counts]} {
-            pulse::fail "$path: expected code [llength $counts], got '$code'"
+        lassign $fields code value
+        if {![string is integer -strict $code] || $code != [llength $values]} {
+            pulse::fail "$path: expected code [llength $values], got '$code'"
         }
-        if {![regexp $pulse::number $count] || $count <= 0} {
-            pulse::fail "$path: count for code $code is '$count', not a positive number"
+        if {![regexp $pulse::number $value] || $value <= 0} {
+            pulse::fail "$path: $quantity for code $code is '$value', not a positive number"
         }
-        lappend counts [expr {double($count)}]
+        lappend values [expr {double($value)}]
     }
-    if {[llength $counts] != $codes} {
-        pulse::fail "$path holds [llength $counts] codes, not $codes"
+    if {[llength $values] != $codes} {
+        pulse::fail "$path holds [llength $values] codes, not $codes"
     }
-    return $counts
+    return $values
+}
+
+proc ring::read_table {path} {
+    return [read_per_code $path "ring table" count]
+}
+
+# the dac's output current must rise with the code
+proc ring::read_dac {path} {
+    set currents [read_per_code $path "dac table" current]
+    for {set code 1} {$code < [llength $currents]} {incr code} {
+        if {[lindex $currents $code] <= [lindex $currents [expr {$code - 1}]]} {
+            pulse::fail "$path: current does not rise from code [expr {$code - 1}] to $code"
+        }
+    }
+    return $currents
 }
 
 # a table that holds only target_cycles gives that count to every code

@@ -2,35 +2,6 @@ source [file join [file dirname [file normalize [info script]]] ring.tcl]
 
 set usage "usage: tclsh ring_fit.tcl -table FILE -cal FILE -base UNITS ?-dac FILE?"
 
-# code and dac output current, one line each, codes 0 to 31 in order, rising
-proc read_dac {path} {
-    set currents {}
-    foreach line [ring::read_lines $path "dac table"] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "*"} {
-            continue
-        }
-        if {[llength $fields] != 2} {
-            pulse::fail "$path: expected code and current, got '$line'"
-        }
-        lassign $fields code current
-        if {![string is integer -strict $code] || $code != [llength $currents]} {
-            pulse::fail "$path: expected code [llength $currents], got '$code'"
-        }
-        if {![regexp $pulse::number $current] || $current <= 0} {
-            pulse::fail "$path: current for code $code is '$current', not a positive number"
-        }
-        if {[llength $currents] > 0 && $current <= [lindex $currents end]} {
-            pulse::fail "$path: current does not rise from code [expr {$code - 1}] to $code"
-        }
-        lappend currents [expr {double($current)}]
-    }
-    if {[llength $currents] != $ring::codes} {
-        pulse::fail "$path holds [llength $currents] codes, not $ring::codes"
-    }
-    return $currents
-}
-
 proc main {arguments} {
     set names {-table -cal -base}
     if {"-dac" in $arguments} {
@@ -47,7 +18,7 @@ proc main {arguments} {
     # with a dac table, units follow the measured current, scaled to the base at code 0
     set units {}
     if {[dict exists $options -dac]} {
-        set currents [read_dac [dict get $options -dac]]
+        set currents [ring::read_dac [dict get $options -dac]]
         foreach current $currents {
             lappend units [expr {$base * $current / [lindex $currents 0]}]
         }
