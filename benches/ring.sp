@@ -181,8 +181,9 @@ let edge_time = time[1,last]
 let counted = (edge_time ge enable_at) and (edge_time le read_at)
 let stage_cycles = (stage_high[1,last] gt stage_high[0,last-1]) and counted
 let divided_falls = (divided_above[0,last-1] gt divided_above[1,last]) and counted
-let cycles = mean(stage_cycles)*length(stage_cycles)
-let wraps = mean(divided_falls)*length(divided_falls)
+* counts as mean times length, rounded to whole cycles
+let cycles = floor(mean(stage_cycles)*length(stage_cycles) + 0.5)
+let wraps = floor(mean(divided_falls)*length(divided_falls) + 0.5)
 meas tran state2 find v(div_state2) at=$&read_at
 meas tran state1 find v(div_state1) at=$&read_at
 meas tran state0 find v(div_state0) at=$&read_at

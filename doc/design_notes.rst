@@ -304,12 +304,87 @@ schematic).
 Pulse centre spread under mismatch
 ----------------------------------
 
-The 40 mismatch samples of ``ratio`` at slow, code 16, give a sigma of 20 % of
-fc over the ring frequency, with ring frequencies from 0.653 to 0.691 GHz and
-pulse centres from 2.65 to 7.16 GHz. The spread is in the path
-from the taps to the windows (interpolators, squarers, crossbar and gate
-drivers), where slow starved taps are read by small gates, and the share of
-each block has not been measured yet.
+The 40 mismatch samples of ``ratio`` at slow and code 16 give a sigma of 18.1 %
+of fc over the ring frequency (``signoff sim`` of ``ratio`` at slow with 40
+samples, seeds 1 to 40, on the project's netlists; mean 7.81, samples 4.06 to
+10.50, ring 0.603 to 0.641 GHz, pulse centre 2.49 to 6.70 GHz). Each block's
+share was measured with mismatch on that block alone, by giving every other
+device ``mm_ok=0`` in scratch copies of the netlists, on the same bench and
+corner. A device with ``mm_ok=0`` draws no random number, so a block's draws
+in these runs are not those of the whole-circuit run with the same seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch on
+     - samples
+     - fc over fring
+     - fc
+     - fring
+   * - chains, launch and the cells ahead of the chains
+     - 12
+     - 3.11 %
+     - 3.11 %
+     - 0.002 %
+   * - interpolators and squarers
+     - 40
+     - 19.75 %
+     - 19.76 %
+     - 0.002 %
+   * - tap loads of the core
+     - 12
+     - 0.22 %
+     - 0.22 %
+     - 0.000 %
+   * - crossbar
+     - 12
+     - 0.86 %
+     - 0.86 %
+     - 0.001 %
+   * - driver slices and gate drivers
+     - 12
+     - 2.86 %
+     - 2.86 %
+     - 0.001 %
+   * - ring and divider
+     - 12
+     - 0.40 %
+     - 0.07 %
+     - 0.46 %
+   * - dac
+     - 12
+     - 0.40 %
+     - 0.97 %
+     - 0.97 %
+   * - every block
+     - 40
+     - 18.14 %
+     - 18.24 %
+     - 1.48 %
+
+The interpolators carry almost all of it, through a threshold effect. Their
+input halves are near minimum size (NMOS 0.15/0.13, PMOS 0.25/0.13 um) and read
+taps that take 280 ps from 10 to 90 % at slow, so the edges move by 18 to 36 ps
+sigma while they are only 75 to 90 ps apart (scratch bench of the DAC and the
+core alone, 12 seeds). At two or three sigma two edges swap or a window all
+but closes, and the pulse loses a lobe: in one sample ``e3`` came before
+``e2`` and lobes 2 and 4 merged, in another lobe 4 was 2 ps wide. Even with
+ideal interpolators the chains and the driver would leave about 4.3 %, so the
+row needs all three blocks reworked.
+
+Two interpolator forms were tried in scratch and not taken. Long-channel
+current limiters in series with small input switches did worse, because the
+small switch still sets the current. One reader per tap with NMOS-only halves
+and one pull-up brought the edge sigma to 4 to 9 ps, but on the falling wave
+``e1`` fell within 20 ps of ``e0``, so their order became a matter of
+mismatch, and with a weaker pull-up ``e6`` fell 2.08 ns after the falling
+clock edge, past the next rising edge. The halves must come down to about 3 ps
+an edge, which needs steeper taps at the reading point or more gate per tap.
+Wider crossbar pass gates (1.2/2.4 um) cut the crossbar's share from 0.86 to
+0.52 % but delayed the edges by 12 ps, and at slow the ``core`` bench's second
+symbol kept the first polarity: the ``tx_data`` latch, which opens only when
+the late ``e6`` has fallen, no longer opened before the next rising edge. They
+were reverted.
 
 Window measures closing too early
 ---------------------------------
@@ -324,11 +399,100 @@ Falling-edge residue with the core's own edges
 ----------------------------------------------
 
 With the core's squared edges in place of the sizing bench's inverter chain,
-the output after a falling edge of ``tx_clk`` is 3.6 to 3.8 % of the pulse at
-typical and fast and 7.4 to 8.7 % at slow and slow_hot (``core``), the same
-with and without a ``tx_data`` change, so it is the coupled ghost of the
-falling wave and not the select. The cancelling dummies on the opposite pad
-must be sized again against these edges.
+the output after a falling edge of ``tx_clk`` read 3.4 to 3.6 % of the pulse at
+typical and fast and 7.5 to 8.9 % at slow and slow_hot (``core``), the same
+with and without a ``tx_data`` change. Two causes were found. On the falling
+wave each slice's open switch turns off and pushes its channel charge into its
+own pad, and the cancelling dummies on the other pad, sized on idealised 65 ps
+edges, gave back too little: at slow the class A open gates fall about 1.9 ns
+after the clock edge and leave -4.6 and +5.7 mV across the antenna. The
+dummies are now 0.72 of the NMOS switch and 0.375 of the PMOS switch, fitted on
+the ghost at fast and slow. Second, at the slow corners the pulse arrives 1.5
+to 2.2 ns after the rising edge and outlasts the high half of ``tx_clk``, so a
+window fixed at the falling edge held the pulse's own tail. The pulse and
+residue windows now start 0.2 ns before ``e0`` crosses after its clock edge
+and each take half the period. The residue is then 0.74 to 1.34 % at the four
+corners (``core``, scratch configuration with the project's netlists).
+
+The heavier dummies load the open gates, which pushed the window gaps to
+4.2 ps at slow. A quarter of the added width, put on the close gates as a
+fixed load, centres the gaps at -3.9 to 2.5 ps over the corners.
+
+Launch skew at slow
+-------------------
+
+The matched launch was -2.14 ps on the rising edge at slow, from a last-stage
+pull-up slightly stronger than its pull-down. Its PMOS went from 2.5 to 2.4 um
+and the cross-coupled PMOS from 1.4 to 1.35 um, which leaves -1.04 to 0.44 ps
+at the four corners (``core``).
+
+Sharp launch into a starved cell
+--------------------------------
+
+The tap skew between ``a0`` and ``b0`` (-27.6 ps at fast, -20 at typical, -9.3
+at slow, -3.6 at slow_hot, ``core`` at the calibrated code) comes from the first starved cell of each
+chain: driven by a sharp edge it shares its source-node charge with the output
+at once, so it falls in 55 to 68 ps against 88 to 109 ps rising at fast, and
+the chain whose first cell falls is early. Two cures were tried and dropped. A
+weak ramp inverter ahead of each chain brought the skew within about 10 ps
+but added 140 to 190 ps of latency, so at slow ``e6`` fell after the next
+rising ``tx_clk``, the ``tx_data`` latch never opened and the polarity was
+lost. A gate load on ``pre_a`` gave an ``edge_spread`` of 1.06 to 1.18 on the
+schematic, but 1.46 at slow on the extracted core, where the drawn tap wiring
+already damps the charge sharing. The data latch leaves about 240 ps between
+the falling ``e6`` and the next rising edge at the slow corners, so any delay
+added ahead of the chains must stay well under 100 ps.
+
+Coarse step at the fast corner
+------------------------------
+
+Fitting each corner's count table against the DAC's measured output current
+gives the current that puts the stage on its target: 71 uA at typical, 133 at
+slow, 68 at fast and 130 at slow_hot, where the (vdd - Vgs)/R unit is 6.17,
+4.17, 8.41 and 4.44 uA. The corners need 11.5, 31.8, 8.1 and 29.2 units, a
+spread of 3.9, so the fast corner sits near 8 units, where one unit is a step
+of about 9.5 % whatever the base. A reference with a smaller corner spread is
+the cure within a binary-weighted DAC: a Vgs/R reference was estimated at a
+spread of 2.0, but the follower form lacks headroom at ss, 1.08 V and -40 C,
+and a low-voltage loop of three inversions oscillated with a period of about
+60 ns, because the reference node loaded with the leg gates is a slow second
+pole. An exponent-and-mantissa DAC met the step at every corner (2.3 to 4.5 %)
+but is not binary-weighted, as the specification's product list requires, and
+was not taken.
+
+Bias settling over the search's moves
+-------------------------------------
+
+The ``ring`` bench first tested settling on the msb carry alone. It now steps
+the code 15, 16, 15, 16, 8, 16 and 24, the carry and the search's largest
+moves, and prints full scale apart. On that test the first DAC left 0.41 % at
+typical and 1.31 % at slow_hot 10 ns after a step, and its ripple was 0.85 to
+1.79 %. Four causes were found and met in turn:
+
+- Each chain launch kicks ``nbias`` and ``pbias`` by 6 to 8 mV for about
+  400 ps through the starving gates, and only stored charge reduces it, so the
+  decoupling grew to MIM squares of 57 um on ``pbias`` and 44 um on ``nbias``.
+- The ``pbias`` and ``nbias`` poles were in cascade, each about 2.5 ns at
+  slow_hot. The DAC is now two current-switched binary DACs from the one
+  resistor, an NMOS DAC into the ``pbias`` diode and a PMOS DAC into the
+  ``nbias`` diode, at six and five times the cells' current, and an off leg
+  draws nothing.
+- Switched legs kick the PMOS DAC's reference by about 10 mV at the step from
+  16 to 8. Its diode of 40 fingers and the resistor's diode of 30 fingers
+  bring the slow_hot error from 0.39 to 0.07 %.
+- A 64 um single-finger switch starved the msb leg at slow_hot, so the current
+  fell from code 15 to 16. Switches are drawn in 2.5 um fingers, and a scaled
+  PMOS diode in 10 um fingers gave 38 mV less source-gate voltage than the
+  cells' 20 um fingers, so the scaled diodes keep the cells' finger width.
+
+Two routes were dropped: a small DAC with gain mirrors, whose mirror drains sat
+at other voltages than their diodes, so the cells' PMOS current fell 7 % at
+slow_hot and the code pinned at 31; and a second inverter regenerating the
+true code for the NMOS switches, which stopped KLU with a time step too small
+at slow_hot, so the switches take ``code`` and ``code_b`` directly. The PMOS
+DAC ran 5 % high at every corner, so its reference diode has 38 fingers against
+the mirror's 40. The DAC now draws 1.39 mW at typical and code 6, against
+0.38 mW before.
 
 Tap wiring of the drawn core
 ----------------------------
