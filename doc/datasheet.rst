@@ -97,7 +97,10 @@ closed.
 
 Every delay cell has one NMOS and one PMOS starving device, biased from one
 5-bit binary-weighted DAC whose unit current comes from a kit poly resistor.
-Higher codes give more current and a shorter delay.
+The DAC is two current-switched halves fed from that resistor, an NMOS half
+into the ``pbias`` diode and a PMOS half into the ``nbias`` diode, each with an
+always-on base of five units and legs of 1, 2, 4, 8 and 16, and MIM
+decoupling on both lines. Higher codes give more current and a shorter delay.
 
 Calibration
 -----------
@@ -110,15 +113,16 @@ cycle after the ring has stopped. A trial bit is kept while the ring ran at
 most the threshold of the trial code. ``cal_done`` and ``tx_en`` rise 93 cycles
 after release, and the code is held on ``trim[4:0]`` until the next reset.
 
-The DAC's bias takes about 40 ns to settle from power-up (``ratio`` bench,
-typical), and the first window starts three cycles after release. The ``top``
+The first DAC's bias took about 40 ns to settle from power-up (``ratio``
+bench, typical); the present DAC's power-up settling has not been measured on
+its own. The first window starts three cycles after release. The ``top``
 bench releases ``rst_n`` 37 ns after the supply ramp starts, and no earlier
 release has been simulated.
 
 The thresholds are the target times one plus half the relative step from the
 code below, taken from the ``ring`` bench at typical. The target is
-160 ns x 6.75 GHz / K, with K = 9.27 the pulse centre over the ring frequency
-from ``ratio`` at typical and code 6, so 116.5 cycles.
+160 ns x 6.75 GHz / K, with K = 9.15 the pulse centre over the ring frequency
+from ``ratio`` at typical and code 7, so 118.0 cycles.
 
 Pulse after calibration
 -----------------------
@@ -126,8 +130,8 @@ Pulse after calibration
 From the ``top`` bench, schematic: supply ramped from zero, ``rst_n`` released
 at 37 ns, calibration, then eight symbols (1 0 1 1 0 0 1 0) at 250 MHz from
 1001 ns, into 60 fF on each pad and 100 ohm in parallel with 4.72 nH and
-118 fF. Ranges run over the eight pulses. Run of ``.ci/run`` on a clean clone
-of the second revision.
+118 fF. Ranges run over the eight pulses. Runs of ``signoff sim`` at each
+corner on the released netlists, the same bench that ``.ci/run`` runs.
 
 .. list-table::
    :header-rows: 1
@@ -146,46 +150,46 @@ of the second revision.
      - 928
    * - trim code
      - 2 to 29
-     - 5
-     - 22
-     - 2
-     - 21
+     - 7
+     - 28
+     - 3
+     - 26
    * - centre frequency, GHz
      - 6.3 to 7.2
-     - 6.98 to 6.99
-     - 6.70 to 6.78
-     - 7.28
-     - 6.55 to 6.61
+     - 6.82 to 6.83
+     - 6.76 to 6.78
+     - 6.73
+     - 6.54 to 6.59
    * - lower -10 dB edge, GHz
      - 3.1
-     - 4.26
-     - 3.96 to 4.02
-     - 4.45
-     - 3.71 to 3.82
+     - 4.14 to 4.15
+     - 3.93 to 3.96
+     - 4.12
+     - 3.69 to 3.71
    * - upper -10 dB edge, GHz
      - 10.6
-     - 9.69 to 9.71
-     - 9.45 to 9.53
-     - 10.10 to 10.11
-     - 9.39 to 9.41
+     - 9.50 to 9.52
+     - 9.59 to 9.60
+     - 9.33 to 9.34
+     - 9.36 to 9.48
    * - -10 dB span, GHz
      - 2.0
-     - 5.43 to 5.45
-     - 5.49 to 5.51
-     - 5.66
-     - 5.59 to 5.68
+     - 5.36 to 5.37
+     - 5.64 to 5.66
+     - 5.21
+     - 5.65 to 5.79
    * - swing across 100 ohm, mVpp
      - 200
-     - 625 to 627
-     - 303 to 307
-     - 1033 to 1037
-     - 316 to 318
+     - 616 to 620
+     - 278 to 280
+     - 1086 to 1090
+     - 295 to 297
    * - 0/180 correlation, worst pair
      - -0.9
+     - -1.000
+     - -0.9994
      - -0.9999
-     - -0.9974
-     - -0.9999
-     - -0.9985
+     - -0.9995
    * - symbols read wrong
      - 0
      - 0
@@ -194,23 +198,23 @@ of the second revision.
      - 0
    * - supply power, mW
      - 5 (typical)
-     - 3.67
-     - 2.56
-     - 5.41
-     - 2.57
+     - 4.74
+     - 4.13
+     - 6.56
+     - 4.14
    * - energy per pulse, pJ
      - 10 (stretch)
-     - 14.7
-     - 10.2
-     - 21.6
-     - 10.3
+     - 18.9
+     - 16.5
+     - 26.3
+     - 16.6
 
 Power is the supply average over the eight symbol periods with the ring
 stopped. The logic's own power is outside these figures, because it is
 co-simulated through ``d_cosim``, and no flow estimate exists yet.
 
 The pulse and its energy spectrum at typical, drawn by ``tools/plot_pulse.tcl``
-and gnuplot from the first two symbols of the same run:
+and gnuplot from the first two symbols of the same typical run:
 
 .. image:: pulse.png
 
@@ -219,11 +223,14 @@ and gnuplot from the first two symbols of the same run:
 Calibration and ring
 --------------------
 
-From the ``ring`` bench (schematic): the DAC and the ring with all 17 delay
-cells on the bias, the two chains switching at 250 MHz, and the ring run for
-each code. T0 and S are the fit of D = T0 + S / (5 + code) to the 32 window
-counts, and the calibrated code is the one the logic's search picks from the
-same counts with the threshold table.
+From the ``ring`` bench (schematic, ``signoff sim`` at each corner on the
+released netlists): the DAC with the ring's five cells and eight chain cells on its bias,
+the two chains switching at 250 MHz, and the ring run for each code. T0 and S
+are the fit of D = T0 + S / units to the 32 window counts, where units is the
+DAC's measured output current scaled to 5 at code 0, and the calibrated code
+is the one the logic's search picks from the same counts with the threshold
+table. S at slow_hot over S at fast is 1.34. The search moves are the code
+steps 15, 16, 15, 16, 8, 16 and 24.
 
 .. list-table::
    :header-rows: 1
@@ -235,88 +242,95 @@ same counts with the threshold table.
      - fast
      - slow_hot
    * - window count, code 0 to 31
-     -
-     - 76.5 to 197.1
-     -
-     -
-     -
+     - 
+     - 61.8 to 189.1
+     - 39.0 to 120.7
+     - 72.7 to 275.4
+     - 46.9 to 122.7
    * - T0, ps
-     -
-     - 58.8
-     - 90.1
-     - 33.7
-     - 100.5
+     - 
+     - 54.1
+     - 85.1
+     - 28.9
+     - 94.5
    * - S, ps
-     -
-     - 767
-     - 1294
-     - 692
-     - 953
+     - 
+     - 997
+     - 1642
+     - 916
+     - 1224
    * - calibrated code
      - 2 to 29
-     - 5
-     - 22
-     - 2
-     - 20
+     - 7
+     - 28
+     - 3
+     - 26
    * - delay step at that code
      - 5 %
-     - 5.4 %
-     - 1.2 %
-     - 10.4 %
-     - 1.1 %
+     - 4.66 %
+     - 1.02 %
+     - 9.63 %
+     - 0.89 %
    * - ring frequency, code 31 over 0
      - 2.4
-     - 2.57
-     - 2.63
-     - 3.18
-     - 2.16
+     - 3.06
+     - 3.10
+     - 3.79
+     - 2.62
    * - stage fall and rise at code 16, ps
-     -
-     - 97.9, 96.0
-     - 153.5, 152.1
-     - 69.5, 65.9
-     - 147.0, 149.8
+     - 
+     - 103.3, 103.1
+     - 165.7, 165.5
+     - 74.4, 72.2
+     - 153.4, 158.9
    * - ring start, ns
      - 1
-     - 1.006
-     - 1.27
-     - 0.89
-     - 1.16
+     - 0.50
+     - 0.67
+     - 0.38
+     - 0.68
    * - ``ring_div`` at codes 0, 16, 31, MHz
      - 300
-     - 60, 132, 154
-     - 38, 83, 99
-     - 71, 190, 226
-     - 46, 86, 99
+     - 48, 123, 148
+     - 30, 76, 94
+     - 57, 174, 215
+     - 37, 81, 96
    * - divider count error, cycles
      - 0
      - 0
-     - -2
-     - -3
-     - -3
-   * - bias 10 ns after the largest code step
+     - 0
+     - 0
+     - 0
+   * - bias 10 ns after each search move
      - 0.2 %
-     - 0.07 %
-     - 0.08 %
-     - 0.01 %
-     - 0.23 %
+     - 0.027 %
+     - 0.021 %
+     - 0.003 %
+     - 0.068 %
+   * - bias 10 ns after full scale (no limit)
+     - 
+     - 0.55 %
+     - 0.72 %
+     - 0.09 %
+     - 1.88 %
    * - bias ripple while the cells switch
      - 0.5 %
-     - 0.93 %
-     - 0.67 %
-     - 1.29 %
-     - 1.14 %
+     - 0.29 %
+     - 0.20 %
+     - 0.41 %
+     - 0.21 %
 
 Windows at the switch gates
 ---------------------------
 
-From the ``core`` bench (schematic): the DAC, the core, the crossbar and the
-driver into the pad load, at the code that the logic's search picks on the
-chain, for ``tx_data`` high and low. The falling-edge residue is the
-peak-to-peak output after a falling edge of ``tx_clk`` over the pulse's, with
-``tx_data`` moved 0, 0.1, 0.25 and 0.5 ns after that edge and without a
-change. Typical and fast are from the run of ``.ci/run``; slow and slow_hot
-from a rerun with the window measures corrected (see the design notes).
+From the ``core`` bench (schematic, ``signoff sim`` at each corner on the
+released netlists): the DAC, the core, the crossbar and the driver into the
+pad load, at the code that the bench's search picks on the chain, for
+``tx_data`` high and low. The falling-edge residue is the peak-to-peak output
+after a falling edge of ``tx_clk`` over the pulse's, with ``tx_data`` moved 0,
+0.1, 0.25 and 0.5 ns after that edge and without a change. Both windows start
+0.2 ns before ``e0`` crosses after its clock edge and take half the period,
+because at the slow corners the pulse outlasts the high half of ``tx_clk``.
 
 .. list-table::
    :header-rows: 1
@@ -328,50 +342,52 @@ from a rerun with the window measures corrected (see the design notes).
      - fast
      - slow_hot
    * - code
-     -
+     - 
+     - 7
+     - 29
      - 4
-     - 23
-     - 2
-     - 22
+     - 27
    * - narrowest window, ps
      - 50
-     - 54.5
-     - 61.3
-     - 48.0
-     - 61.6
+     - 60.4
+     - 59.7
+     - 51.1
+     - 60.8
    * - gap or overlap between windows, ps
      - 5
-     - -1.5 to 0.7
-     - -2.8 to 1.2
-     - -0.8 to 2.1
-     - -3.6 to 1.7
+     - -1.0 to 1.6
+     - -2.9 to 2.8
+     - -0.6 to 2.4
+     - -3.8 to 3.1
    * - odd over even lobe width
      - 0.909 to 1.1
-     - 0.994
-     - 1.012
-     - 0.988
-     - 1.019
+     - 0.968
+     - 1.016
+     - 0.983
+     - 1.017
    * - launch skew, ps
      - 2
-     - -0.4, 0.1
-     - -2.4, 0.7
-     - -0.8, 0.5
-     - -1.4, 0.3
+     - -1.0, 0.4
+     - -0.7, -0.7
+     - -0.2, -0.1
+     - -1.1, -0.2
    * - falling-edge residue
      - 2 %
-     - 3.7 to 3.8 %
-     - 8.4 to 8.7 %
-     - 3.6 to 3.8 %
-     - 7.4 to 7.6 %
+     - 0.82 to 0.87 %
+     - 1.39 to 1.41 %
+     - 0.94 to 0.98 %
+     - 1.32 to 1.34 %
 
 Mismatch
 --------
 
 The ``ratio`` bench at slow, code 16, with 40 fixed-seed mismatch samples,
-gives a sigma/mean of 20.2 % for pulse centre over ring frequency (mean 7.39,
-samples 3.97 to 10.5) against 2 %. The ring frequency stays within 0.653 to
-0.691 GHz while the pulse centre moves from 2.65 to 7.16 GHz, so the spread is
-in the path from the taps to the windows.
+gave a sigma/mean of 18.1 % for pulse centre over ring frequency (mean 7.81,
+samples 4.06 to 10.50) against 2 %, on the design before the present DAC and
+driver dummies. With mismatch on one block alone the interpolators and
+squarers give 19.8 %, the chains and launch 3.1 %, the driver 2.9 %, the
+crossbar 0.9 % and the ring and DAC 0.4 % each; the design notes give the
+table and the cause.
 
 Layout
 ------
@@ -380,11 +396,12 @@ The core (input stage, both chains with their dummies, the seven interpolators
 and squarers, and the tap loads) is drawn by ``layout/pulse_core.tcl`` in
 Magic, 26,396 um2. The chains face each other across the interpolator row in
 one orientation each, with a tied-off dummy at each row end, and the bias lines
-run on TopMetal2 with kit MIM decoupling. In the run of ``.ci/run``,
-``signoff run signoff/pulse_core.toml`` found no DRC error in the kit's deck, an
-LVS match and 1379 fF of wiring in all, 12 to 22 fF on each tap against the
-1.5 fF estimated in the schematic. The core's own bench, ``core_edges``, runs on
-the extracted netlist at code 16:
+run on TopMetal2 with kit MIM decoupling. ``signoff run
+signoff/pulse_core.toml`` finds no DRC error in the kit's deck and an LVS
+match, and the extraction puts 12 to 22 fF on each tap against the 1.5 fF
+estimated in the schematic, 10 to 14 fF of it in the leaf cells' own port
+wiring. The core's own bench, ``core_edges``, runs on the extracted netlist at
+code 16 with the present DAC (``signoff run`` of the core's configuration):
 
 .. list-table::
    :header-rows: 1
@@ -397,19 +414,21 @@ the extracted netlist at code 16:
      - slow_hot
    * - odd over even edge spacing
      - 0.9 to 1.1
-     - 1.017
-     - 0.994
-     - 1.058
-     - 0.998
+     - 1.002
+     - 0.982
+     - 1.030
+     - 0.987
    * - largest over smallest edge spacing
      - 1.2
      - 1.19
-     - 1.07
-     - 1.31
+     - 1.08
+     - 1.26
      - 1.13
 
-The whole circuit does not take the drawn core yet, because its cells were
-sized for the estimated tap load.
+At typical and code 16 the extracted edge spacings are 112 to 133 ps against
+46 to 61 ps on the schematic, so the drawn stage is more than twice as slow. The
+whole circuit does not take the drawn core yet: the leaf cells must be drawn
+tighter and sized for the drawn load first.
 
 .. image:: pulse_core_layout.png
 

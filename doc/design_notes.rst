@@ -502,9 +502,10 @@ signoff/pulse_core.toml pulse_core``) puts 20.1 to 22.0 fF of wiring on the
 interpolator taps a0, b1, a2 and b3, 16.6 to 18.3 fF on the loaded taps and
 the cells ahead of the chains, and 12.3 to 13.1 fF on the end taps a4 and
 b4, against the 1.5 fF that the schematic estimates. At trim code 16 and
-typical, ``core_edges`` gives edge spacings of 111 to 132 ps on the extracted
-core against 40 to 52 ps on the schematic, so the drawn stage is about 2.6
-times slower.
+typical, ``core_edges`` gave edge spacings of 111 to 132 ps on the extracted
+core against 40 to 52 ps on the schematic with the first DAC, so the drawn
+stage was about 2.6 times slower, and 112 to 133 ps against 46 to 61 ps with
+the present one.
 
 Every cell port reaches its net through an m4 riser and an m3 channel track,
 so even the end taps, which join two neighbouring cells, carry 12 fF, more
@@ -516,7 +517,142 @@ not make up for it: in scratch runs of ``core_edges`` on the schematic with
 the extracted capacitance on each tap, twice the widths spread the six edge
 spacings to 2.15 times their smallest at typical and 2.18 at slow, and three
 times the widths to 5.5 at typical, with some edges lost at slow, because the
-launch and the interpolators do not scale with the cell. The layout is to be
-redrawn with neighbouring cells joined in the row, only the four interpolator
-taps in the channel, and the complementary taps given the same wire. Until
-then the whole-circuit configuration simulates the schematic core.
+launch and the interpolators do not scale with the cell.
+
+Extracting each leaf cell alone, and the top-level wiring without the cells,
+splits a tap's capacitance into its parts (typical): the driving cell's output
+column 4.6 fF, the next cell's input 1.8 fF, a ``tap_load`` input 5.7 fF (2.2
+of it to its own mixing nodes), an interpolator input 2.2 to 3.5 fF, the m4
+risers 0.7 to 1.8 fF, the m2 joints into the interpolators 1.5 to 2.2 fF and
+more over the interpolator cells, and the m3 tracks 1.4 to 4.8 fF. The cells'
+own port wiring is 10.3 to 14.4 fF of every tap, so no routing brings a tap
+near the schematic's estimate; the leaf cells must be drawn tighter.
+
+A scratch redraw joined neighbouring cells in the row and gave every unused
+tap and both launches an m3 stub tuned from extraction, so that all fourteen
+taps carried 22.0 to 23.4 fF. It was clean in DRC and LVS, but with equal
+loads the spacings ran long, long, short, short, long, long as on the
+schematic, and ``edge_spread`` rose to 1.27, 1.26, 1.35 and 1.40 (typical,
+slow, fast, slow_hot) against 1.19, 1.08, 1.26 and 1.13 for the committed
+layout, whose unequal loads happen to offset the delay cell's rise against
+fall. The stage was also 12 % slower. It was not taken: the spread belongs to
+the delay cell and the cells ahead of the chains. Coupling between
+consecutive taps, which switch in opposite directions at once, moved
+``edge_spread`` at fast from 1.29 to 1.63 in that redraw until such taps were
+kept two tracks apart with a supply track between them. Until the cells are
+redrawn the whole-circuit configuration simulates the schematic core.
+
+Crossings beyond the locked corners
+-----------------------------------
+
+``make crossings`` ran ``ring``, ``core`` and one ``ratio`` sample without
+mismatch (code 16) at the nine crossings of ``crossings/crossings.toml``, on
+the netlists of the present DAC and driver (commit 7f5251f). Missed rows are
+marked with an asterisk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - ring code, step
+     - count error
+     - core code, narrowest window, ps
+     - window gap, ps
+     - odd over even
+     - launch skew, ps
+     - fc at code 16, GHz
+     - fc over fring
+   * - ss 1.08 V -40 C
+     - 26, 1.1 %
+     - 0
+     - 27, 60.2
+     - -2.9
+     - 1.013
+     - -0.7
+     - 5.80 to 5.82
+     - 9.18
+   * - ff 1.08 V 85 C
+     - 7, 4.4 %
+     - 1 *
+     - 7, 57.1
+     - 3.7
+     - 1.012
+     - -0.8
+     - 8.50
+     - 8.64
+   * - ff 1.32 V 85 C
+     - 4, 9.4 % *
+     - 0
+     - 5, 49.9 *
+     - 2.5
+     - 1.060
+     - -0.8
+     - 11.39 to 11.42
+     - 8.61
+   * - sf 1.08 V 85 C
+     - 12, 2.4 %
+     - 0
+     - 12, 51.4
+     - 6.1 *
+     - 1.031
+     - -5.5 *
+     - 7.31 to 7.32
+     - 9.05
+   * - fs 1.08 V 85 C
+     - 11, 2.3 %
+     - 0
+     - 12, 57.9
+     - -4.2
+     - 1.002
+     - -5.0 *
+     - 6.89 to 6.90
+     - 8.43
+   * - sf 1.32 V -40 C
+     - 6, 6.1 % *
+     - 0
+     - 7, 47.8 *
+     - 3.0
+     - 0.967
+     - -2.2 *
+     - 10.77
+     - 9.46
+   * - fs 1.32 V -40 C
+     - 5, 6.6 % *
+     - 1 *
+     - 4, 55.3
+     - 2.3
+     - 0.940
+     - -3.5 *
+     - 10.20 to 10.21
+     - 8.66
+   * - ss, bcs passives
+     - 23, 1.2 %
+     - 0
+     - 24, 59.4
+     - -2.9
+     - 1.013
+     - -0.7
+     - 6.00 to 6.02
+     - 9.16
+   * - ff, wcs passives
+     - 5, 7.7 % *
+     - 0
+     - 5, 53.4
+     - 2.4
+     - 0.977
+     - -0.2
+     - 11.61 to 11.63
+     - 9.07
+
+Start-up, trim range, ring_div rate, bias settling and ripple, and the
+falling-edge residue are met at every crossing. Four misses are open and stand
+in the pending list. The launch is a matched pair of an NMOS-led and a
+PMOS-led path, so at the skewed corners sf and fs it leaves 2.2 to 5.5 ps. The
+delay step follows the fast corner's cause at every ff and cold high-supply
+crossing. The ring counted one cycle too many at ff 1.08 V 85 C and fs 1.32 V
+-40 C, which the divider check at the locked corners does not show. And fc over
+fring at code 16 runs from 8.43 (fs 1.08 V 85 C) to 9.46 (sf 1.32 V -40 C)
+against 9.15 at typical and code 7. Scaled by these ratios, a centre
+calibrated there would land near 6.2 and 7.0 GHz, an estimate that ``top`` at
+those crossings has not checked. The largest departures are at the skewed
+corners sf and fs.

@@ -128,8 +128,9 @@ measured figures, by reading and hand calculation, and ran no circuit.
      - breaks ``ratio_mismatch``, and ``centre_frequency`` at sf and fs
      - Starving from one mirrored reference, a matched complementary launch,
        cells near 1 % sigma, and sf and fs in the crossings.
-     - ``ratio`` at slow (40 samples), ``core`` (``launch_skew``), crossings
-       run
+     - ``ratio`` at slow (40 samples), ``core`` (``launch_skew``), and
+       ``make crossings`` (design notes, crossings beyond the locked corners),
+       where the launch skew at sf and fs is still open
    * - S4
      - The ``tx_data`` latch opened on the falling edge of ``tx_clk`` while the
        falling wave still passed the windows, so a data change between the

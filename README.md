@@ -2,7 +2,7 @@
 
 miyupulse is a fifth-derivative Gaussian impulse generator with BPSK for a wireless microcontroller on IHP SG13G2 (sg13_lv MOS only, one supply of 1.08 to 1.32 V, -40 to 85 C). It sends one carrier-free pulse centred near 6.75 GHz for each rising edge of `tx_clk`, with the polarity that `tx_data` selects, into a 100 ohm differential antenna. After every reset it trims its own stage delay: a replica ring built from the same current-starved delay cell is counted against `clk_ref` in a successive-approximation search, and the code that brings the ring to its target also puts the pulse centre on 6.75 GHz.
 
-This is the second revision. The stage is two lobe widths long, the lobe edges between stages come from phase interpolators, one shared 5-bit DAC with a poly-resistor reference biases every delay cell, and the core (chains, interpolators and squarers) is drawn in Magic. Every block is transistors, and the whole circuit calibrates itself and sends BPSK symbols. The behavioural model, the logic's bench and flow, and the extracted core inside the whole circuit are open, and `signoff/pending` lists each open item with its reason and best figure.
+This is the second revision. The stage is two lobe widths long, the lobe edges between stages come from phase interpolators, one shared 5-bit binary-weighted DAC with a poly-resistor reference biases every delay cell, and the core (chains, interpolators and squarers) is drawn in Magic. Every block is transistors, and the whole circuit calibrates itself and sends BPSK symbols. The behavioural model, the logic's bench and flow, and the extracted core inside the whole circuit are open, and `signoff/pending` lists each open item with its reason and best figure.
 
 ## Block diagram
 
@@ -37,25 +37,26 @@ This is the second revision. The stage is two lobe widths long, the lobe edges b
 
 ## Results
 
-Every figure below is from schematic netlists with the kit's sg13_lv models, kit junction areas and 1.5 fF estimated on each tap, in the run of `.ci/run` on a clean clone of the second revision (`signoff run signoff/miyupulse.toml`, bench `top` unless named). The drawn core is extracted in its own configuration, and its figures are in the datasheet.
+Every figure below is from schematic netlists with the kit's sg13_lv models, kit junction areas and 1.5 fF estimated on each tap, in `signoff sim` runs of each bench at each corner on the released netlists (bench `top` unless named). The same benches run inside `signoff run signoff/miyupulse.toml` in `.ci/run`. The drawn core is extracted in its own configuration, and its figures are in the datasheet.
 
 | row | limit | typical | slow | fast | slow_hot |
 |---|---|---|---|---|---|
-| centre frequency, GHz | 6.3 to 7.2 | 6.98 to 6.99 | 6.70 to 6.78 | 7.28 | 6.55 to 6.61 |
-| lower -10 dB edge, GHz | 3.1 | 4.26 | 3.96 to 4.02 | 4.45 | 3.71 to 3.82 |
-| upper -10 dB edge, GHz | 10.6 | 9.69 to 9.71 | 9.45 to 9.53 | 10.10 to 10.11 | 9.39 to 9.41 |
-| -10 dB span, GHz | 2.0 | 5.43 to 5.45 | 5.49 to 5.51 | 5.66 | 5.59 to 5.68 |
-| differential swing, mVpp | 200 | 625 | 303 | 1033 | 316 |
-| 0/180 correlation | -0.9 | -0.9999 | -0.9974 | -0.9999 | -0.9985 |
+| centre frequency, GHz | 6.3 to 7.2 | 6.82 to 6.83 | 6.76 to 6.78 | 6.73 | 6.54 to 6.59 |
+| lower -10 dB edge, GHz | 3.1 | 4.14 to 4.15 | 3.93 to 3.96 | 4.12 | 3.69 to 3.71 |
+| upper -10 dB edge, GHz | 10.6 | 9.50 to 9.52 | 9.59 to 9.60 | 9.33 to 9.34 | 9.36 to 9.48 |
+| -10 dB span, GHz | 2.0 | 5.36 to 5.37 | 5.64 to 5.66 | 5.21 | 5.65 to 5.79 |
+| differential swing, mVpp | 200 | 616 | 278 | 1086 | 295 |
+| 0/180 correlation | -0.9 | -1.000 | -0.9994 | -0.9999 | -0.9995 |
 | symbols read wrong | 0 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
 | calibration time, ns | 1000 | 928 | 928 | 928 | 928 |
-| trim code | 2 to 29 | 5 | 22 | 2 | 21 |
-| average power, mW | 5 (typical) | 3.67 | 2.56 | 5.41 | 2.57 |
-| energy per pulse, pJ (stretch) | 10 | 14.7 | 10.2 | 21.6 | 10.3 |
-| ratio sigma/mean at code 16 (`ratio`, 40 samples) | 2 % (slow) | | 20.2 % | | |
-| ring start, ns (`ring`) | 1 | 1.006 | 1.27 | 0.89 | 1.16 |
+| trim code | 2 to 29 | 7 | 28 | 3 | 26 |
+| average power, mW | 5 (typical) | 4.74 | 4.13 | 6.56 | 4.14 |
+| energy per pulse, pJ (stretch) | 10 | 18.9 | 16.5 | 26.3 | 16.6 |
+| ratio sigma/mean at code 16 (`ratio`, 40 samples) | 2 % (slow) | | 18.1 % | | |
+| ring start, ns (`ring`) | 1 | 0.50 | 0.67 | 0.38 | 0.68 |
+| delay step at the calibrated code (`ring`) | 5 % | 4.66 % | 1.02 % | 9.63 % | 0.89 % |
 
-The whole circuit calibrates itself and sends BPSK at every corner, with the centre frequency inside its limits except at fast, where the search ends on code 2 with a delay step of 10.4 % and the centre at 7.28 GHz. The mismatch row, the ring start-up and several rows of the project's own are missed, and `signoff/pending` gives each open row with its figure. The run took 1995 s and 10,232 CPU s on 8 cores.
+The whole circuit calibrates itself and sends BPSK at every corner with its centre frequency, band, swing, correlation, calibration time and power inside their limits. The mismatch row is missed by far: the interpolators alone give 19.8 % (see the design notes), and the 18.1 % was measured before the present DAC and driver dummies. The delay step at fast is 9.63 %, because the fast corner calibrates near eight units of a binary-weighted DAC. `signoff/pending` gives each open row with its figure. `top` took 24.3 to 26.9 CPU minutes a corner.
 
 ## Ports
 
@@ -78,7 +79,7 @@ Lobe k is the window between `e(k-1)` and `e(k)`. The windows are formed in the 
 
 The calibration runs after every release of `rst_n`. A two-stage synchroniser is followed by five bit decisions of 18 `clk_ref` cycles each: one cycle with the trial code applied and the divider cleared, 16 cycles with the ring running, and one cycle to read the count with the ring stopped. The ring divider counts ring cycles up from zero, `ring_div` is its top bit, and the logic counts the falling edges of `ring_div`, so the cycles in a window are 8 x count + `div_state`. A trial bit is kept while the window holds at most the threshold for the trial code. The code is then held with `cal_done` and `tx_en` high, 93 cycles after release.
 
-The 32 thresholds are written by `tools/cal_table.tcl` into `rtl/cal_table.svh` for the logic and `spice/cal_table.spice` for the benches. The target is 160 ns x 6.75 GHz / K cycles, where K is the pulse centre over the ring frequency from the `ratio` bench at typical at the calibrated code, and each threshold lies half the relative step from the code below above the target, so the search ends on the code nearest the target. The table in the project was made from the `ring` bench at typical with K = 9.27 (`ratio`, typical, code 6), which gives a target of 116.5 cycles.
+The 32 thresholds are written by `tools/cal_table.tcl` into `rtl/cal_table.svh` for the logic and `spice/cal_table.spice` for the benches. The target is 160 ns x 6.75 GHz / K cycles, where K is the pulse centre over the ring frequency from the `ratio` bench at typical at the calibrated code, and each threshold lies half the relative step from the code below above the target, so the search ends on the code nearest the target. The table in the project was made from the `ring` bench at typical with K = 9.15 (`ratio`, typical, code 7, fc 6.77 to 6.78 GHz), which gives a target of 118.0 cycles.
 
 ## Building and testing
 
