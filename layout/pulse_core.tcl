@@ -376,39 +376,48 @@ proc leaf {cell devices capacitors access} {
     set leaf($cell,height) [expr {$tap_top + 0.6}]
 }
 
+# delay cell sizes (width, length, fingers), shared by the cell and its dummy
+set delay_sizes {
+    mps {p 10 0.5 4}
+    mph {p 0.3 1 1}
+    mpc {p 2 0.13 1}
+    mns {n 4 0.8 2}
+    mne {n 3 0.13 1}
+    mnc {n 1.6 0.13 1}
+}
+
+proc delay_devices {nets} {
+    global delay_sizes
+    set devices {}
+    dict for {name size} $delay_sizes {
+        lassign $size kind width length fingers
+        lassign [dict get $nets $name] drain gate source
+        lappend devices [list $name $kind $width $length $drain $gate $source $fingers]
+    }
+    return $devices
+}
+
 proc delay_cell {} {
-    set w_source_p 10; set l_source_p 0.5; set fold_p 4
-    set w_core_p 2
-    set w_hold_p 0.3; set l_hold_p 1
-    set w_core_n 1.6
-    set w_enable_n 3
-    set w_source_n 4; set l_source_n 0.8; set fold_n 2
-    leaf delay_cell [list \
-        [list mps p $w_source_p $l_source_p source_p pbias vdd $fold_p] \
-        [list mph p $w_hold_p $l_hold_p out vdd vdd] \
-        [list mpc p $w_core_p 0.13 out in source_p] \
-        [list mns n $w_source_n $l_source_n source_n nbias vss $fold_n] \
-        [list mne n $w_enable_n 0.13 enable_n vdd source_n] \
-        [list mnc n $w_core_n 0.13 out in enable_n] \
-    ] {} {in bottom out bottom nbias both pbias both vdd both vss bottom}
+    leaf delay_cell [delay_devices {
+        mps {source_p pbias vdd}
+        mph {out vdd vdd}
+        mpc {out in source_p}
+        mns {source_n nbias vss}
+        mne {enable_n vdd source_n}
+        mnc {out in enable_n}
+    }] {} {in bottom out bottom nbias both pbias both vdd both vss bottom}
 }
 
 # every device of a delay cell tied off, for the ends of a chain row
 proc delay_dummy {} {
-    set w_source_p 10; set l_source_p 0.5; set fold_p 4
-    set w_core_p 2
-    set w_hold_p 0.3; set l_hold_p 1
-    set w_core_n 1.6
-    set w_enable_n 3
-    set w_source_n 4; set l_source_n 0.8; set fold_n 2
-    leaf delay_dummy [list \
-        [list mps p $w_source_p $l_source_p vdd vdd vdd $fold_p] \
-        [list mph p $w_hold_p $l_hold_p vdd vdd vdd] \
-        [list mpc p $w_core_p 0.13 vdd vdd vdd] \
-        [list mns n $w_source_n $l_source_n vss vss vss $fold_n] \
-        [list mne n $w_enable_n 0.13 vss vss vss] \
-        [list mnc n $w_core_n 0.13 vss vss vss] \
-    ] {} {vdd both vss bottom}
+    leaf delay_dummy [delay_devices {
+        mps {vdd vdd vdd}
+        mph {vdd vdd vdd}
+        mpc {vdd vdd vdd}
+        mns {vss vss vss}
+        mne {vss vss vss}
+        mnc {vss vss vss}
+    }] {} {vdd both vss bottom}
 }
 
 proc input_stage {} {
