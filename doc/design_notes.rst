@@ -287,7 +287,11 @@ second revision):
      - 1.1 %
 
 S at slow_hot over S at fast is 1.38, inside the 1.6 that the resistor
-reference was chosen for. The calibrated codes still lie near the bottom of
+reference was chosen for. With the present DAC, and the fit taken on its
+measured output current scaled to five units at code 0, the ``ring`` bench at
+each corner gives T0 of 54.1, 85.1, 28.9 and 94.5 ps and S of 997, 1642, 916
+and 1224 ps (typical, slow, fast, slow_hot), so S at slow_hot over S at fast
+is 1.34. The calibrated codes still lie near the bottom of
 the range at fast and typical, where a base of five units makes each step
 large, so the step row is missed there.
 
@@ -650,7 +654,14 @@ in the pending list. The launch is a matched pair of an NMOS-led and a
 PMOS-led path, so at the skewed corners sf and fs it leaves 2.2 to 5.5 ps. The
 delay step follows the fast corner's cause at every ff and cold high-supply
 crossing. The ring counted one cycle too many at ff 1.08 V 85 C and fs 1.32 V
--40 C, which the divider check at the locked corners does not show. And fc over
+-40 C, which the divider check at the locked corners does not show. At
+ff 1.08 V 85 C (rerun of the crossing's deck with the ring's nodes written
+out) ``ring_en`` fell while the divider's input was rising, the gated stage let
+go, and the input rose only to 0.78 V, 72 % of the supply, before it fell
+again; the divider toggles on that runt's falling edge, while the bench counts
+a cycle only at 90 % of the supply. Whether a stop leaves a runt depends on the
+ring's phase at the stop, so the count is one high at some corners and not at
+others. And fc over
 fring at code 16 runs from 8.43 (fs 1.08 V 85 C) to 9.46 (sf 1.32 V -40 C)
 against 9.15 at typical and code 7. Scaled by these ratios, a centre
 calibrated there would land near 6.2 and 7.0 GHz, an estimate that ``top`` at

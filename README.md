@@ -107,7 +107,7 @@ The project needs the machine's chip tools on the PATH (ngspice 45 with `vlnggen
 | `benches/` | `top`, `ratio`, `ring`, `core` and `core_edges` decks |
 | `layout/` | the Magic script of the drawn core and its plot script |
 | `tools/` | spectrum, correlation and polarity measurement of ngspice `wrdata` output, the ring fit and the calibration table generator |
-| `tests/` | tcltest tests of the tools (the waveform files in `tests/cases/` are written by `tests/cases/make_cases.tcl`), and the planted layout fault in `tests/faults/` |
+| `tests/` | tcltest tests of the tools (the waveform files in `tests/cases/` are written by `tests/cases/make_cases.tcl`), and the planted faults in `tests/faults/` (a missing contact in the layout, the ring divider's ports swapped, a driver dummy on the wrong pad), each caught by `signoff run` |
 | `crossings/` | the corners of the crossings run |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | datasheet with its plots, design review table and design notes |
