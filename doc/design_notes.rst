@@ -651,7 +651,15 @@ marked with an asterisk.
 Start-up, trim range, ring_div rate, bias settling and ripple, and the
 falling-edge residue are met at every crossing. Four misses are open and stand
 in the pending list. The launch is a matched pair of an NMOS-led and a
-PMOS-led path, so at the skewed corners sf and fs it leaves 2.2 to 5.5 ps. The
+PMOS-led path, so at the skewed corners sf and fs it leaves 2.2 to 5.5 ps.
+Most of it comes from the last cross-coupled pair on ``a0`` and ``b0``, which
+drives each output also from the other through the opposite device type: a
+scratch launch without that pair, with the last NMOS at 1.1 um and the middle
+stage of ``a`` a little weaker, kept the skew within 1.94 ps at the four
+corners and the four skewed crossings (``core``) and was 15 ps shorter at
+slow, but its sharper edges left the narrowest window at fast at 49.9 ps
+against 50, so it was not taken. Removing the middle pair instead made the
+skew at sf 13.4 ps, and a stronger first pair only added 35 ps of latency. The
 delay step follows the fast corner's cause at every ff and cold high-supply
 crossing. The ring counted one cycle too many at ff 1.08 V 85 C and fs 1.32 V
 -40 C, which the divider check at the locked corners does not show. At
