@@ -20,14 +20,18 @@ proc synthetic_counts {t0 s base} {
     return $counts
 }
 
-proc table_file {counts} {
+proc numbered {values} {
     set lines {}
     set code 0
-    foreach count $counts {
-        lappend lines [format "%d %.6f" $code $count]
+    foreach value $values {
+        lappend lines [format "%d %.6f" $code $value]
         incr code
     }
-    return [write_temp ring_table.txt $lines]
+    return $lines
+}
+
+proc table_file {counts} {
+    return [write_temp ring_table.txt [numbered $counts]]
 }
 
 proc target_file {target} {
@@ -44,8 +48,8 @@ proc threshold_file {thresholds} {
     return [write_temp cal_table.spice $lines]
 }
 
-proc run_fit {table cal {base 14}} {
-    set status [catch {exec [info nameofexecutable] $::fit_script -table $table -cal $cal -base $base 2>@1} output]
+proc run_fit {table cal {base 14} args} {
+    set status [catch {exec [info nameofexecutable] $::fit_script -table $table -cal $cal -base $base {*}$args 2>@1} output]
     set figures [dict create]
     foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
         dict set figures $name $value
@@ -158,23 +162,7 @@ test input-1.9 {thresholds for some codes only} -body {
 
 # a dac whose current grows 7 % a code, with counts of t0 + s / units and 5.5 units at code 0
 proc run_dac_fit {table cal dac_lines} {
-    set dac [write_temp dac_table.txt $dac_lines]
-    set status [catch {exec [info nameofexecutable] $::fit_script -table $table -cal $cal -base 5.5 -dac $dac 2>@1} output]
-    set figures [dict create]
-    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-        dict set figures $name $value
-    }
-    return [list $status $output $figures]
-}
-
-proc numbered {values} {
-    set lines {}
-    set code 0
-    foreach value $values {
-        lappend lines [format "%d %.6f" $code $value]
-        incr code
-    }
-    return $lines
+    return [run_fit $table $cal 5.5 -dac [write_temp dac_table.txt $dac_lines]]
 }
 
 set currents {}
@@ -211,9 +199,7 @@ test dac-2.3 {dac table cut short} -body {
 } -result 1
 
 test dac-2.4 {missing dac table} -body {
-    set missing [file join [temporaryDirectory] no_dac.txt]
-    set status [catch {exec [info nameofexecutable] $::fit_script -table $dac_table -cal [target_file 120] -base 5.5 -dac $missing 2>@1}]
-    set status
+    lindex [run_fit $dac_table [target_file 120] 5.5 -dac [file join [temporaryDirectory] no_dac.txt]] 0
 } -result 1
 
 cleanupTests
