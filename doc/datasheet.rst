@@ -394,14 +394,17 @@ Layout
 
 The core (input stage, both chains with their dummies, the seven interpolators
 and squarers, and the tap loads) is drawn by ``layout/pulse_core.tcl`` in
-Magic, 26,396 um2. The chains face each other across the interpolator row in
+Magic, 24,014 um2. The chains face each other across the interpolator row in
 one orientation each, with a tied-off dummy at each row end, and the bias lines
-run on TopMetal2 with kit MIM decoupling. ``signoff run
+run on TopMetal2 with kit MIM decoupling. The delay cell is drawn by hand with
+its two switches one over the other, the capacitor cells keep their MIM plates
+clear of their inputs, and open track stubs on ``launch_b``, ``pre_b`` and
+``b0`` balance the heavier a side of the launch. ``signoff run
 signoff/pulse_core.toml`` finds no DRC error in the kit's deck and an LVS
-match, and the extraction puts 12 to 22 fF on each tap against the 1.5 fF
-estimated in the schematic, 10 to 14 fF of it in the leaf cells' own port
-wiring. The core's own bench, ``core_edges``, runs on the extracted netlist at
-code 16 with the present DAC (``signoff run`` of the core's configuration):
+match, and the extraction puts 6.3 to 6.4 fF on the end taps, 10.2 to 13.5 fF
+on the other taps and 19.3 to 19.7 fF on the launches, against the 1.5 fF
+estimated in the schematic. The core's own bench, ``core_edges``, runs on the
+extracted netlist at code 16 (``signoff sim`` at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -412,23 +415,31 @@ code 16 with the present DAC (``signoff run`` of the core's configuration):
      - slow
      - fast
      - slow_hot
+   * - edge spacing, ps
+     - 
+     - 84.7 to 93.3
+     - 129.1 to 154.9
+     - 59.8 to 65.4
+     - 125.3 to 141.5
    * - odd over even edge spacing
      - 0.9 to 1.1
-     - 1.002
-     - 0.982
-     - 1.030
-     - 0.987
+     - 1.059
+     - 1.041
+     - 1.081
+     - 1.046
    * - largest over smallest edge spacing
      - 1.2
-     - 1.19
-     - 1.08
-     - 1.26
+     - 1.10
+     - 1.20
+     - 1.09
      - 1.13
 
-At typical and code 16 the extracted edge spacings are 112 to 133 ps against
-46 to 61 ps on the schematic, so the drawn stage is more than twice as slow. The
-whole circuit does not take the drawn core yet: the leaf cells must be drawn
-tighter and sized for the drawn load first.
+At typical and code 16 the extracted edge spacings are 85 to 93 ps against 46
+to 61 ps on the schematic, so the drawn stage is still about 1.7 times slower.
+The whole circuit does not take the drawn core yet. A first attempt with the
+delay cell sized for the drawn load calibrated and sent BPSK at typical, but
+lost the 180 degree symbols at slow and slow_hot and drew 5.02 mW at typical;
+the design notes give its figures.
 
 .. image:: pulse_core_layout.png
 

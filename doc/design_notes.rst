@@ -543,8 +543,78 @@ fall. The stage was also 12 % slower. It was not taken: the spread belongs to
 the delay cell and the cells ahead of the chains. Coupling between
 consecutive taps, which switch in opposite directions at once, moved
 ``edge_spread`` at fast from 1.29 to 1.63 in that redraw until such taps were
-kept two tracks apart with a supply track between them. Until the cells are
-redrawn the whole-circuit configuration simulates the schematic core.
+kept two tracks apart with a supply track between them.
+
+Leaf cells drawn for the taps
+-----------------------------
+
+The delay cell is now drawn by hand in ``layout/pulse_core.tcl`` instead of by
+the channel leaf. Its two switches stand one over the other with their gates
+joined across the gap between the rows, so ``out`` is one short metal2 strap
+and ``in`` one metal1 strap. Its own port wiring fell from 4.6 to 1.7 fF on
+``out`` and from 1.8 to 1.3 fF on ``in`` (cell extracted alone). The mirrored
+lower row was at first placed from the row's bottom, so its short cells
+reached the channel through 17 um risers and the b taps coupled to each other
+by 4.5 to 5.3 fF; its cells now meet the channel at the row's top.
+
+In the capacitor cells (``tap_load``, the interpolators and the mixer
+dummies) the input devices and their columns come first, and the MIM plates
+start 1.5 um to their right, with their metal5 and TopMetal1 runs clear of
+the tap. A tap load's input fell from 5.7 to 3.0 fF, of which the coupling to
+its own mixing nodes fell from 2.2 to 0.2 fF, and an interpolator input from
+2.2 to 3.7 fF to 1.7 to 1.9 fF. A metal1 bar along the four gates of a tap
+load's row gave 3.0 to 3.2 fF against 3.0 with drops and a metal3 track, and
+joining ``first`` and ``second`` inside ``interpolator_same`` saved only 0.5
+fF a tap, so neither was taken. The taps now carry 6.3 to 13.5 fF against
+12.3 to 22.0 fF before, and the core is 24,014 um2 against 26,396.
+
+With lighter taps the a side of the launch weighed more: a0 and pre_a
+carried 2.6 and 1.0 fF more than b0 and pre_b, so a0 arrived 28.5 ps after
+b0 at typical and ``edge_spread`` at code 16 rose to 1.46 and 1.42 (typical,
+fast). Open metal3 stubs of 25 and 4 um on ``b0`` and ``pre_b`` and 45 um on
+``launch_b`` balance the two sides and give 1.10, 1.20, 1.09 and 1.13
+(typical, slow, fast, slow_hot). A 35 um ``launch_b`` stub run along the
+lower channel instead of out to the left, past the input stage, with the
+``b0`` stub alone besides, coupled into the b taps and gave 1.34 and 1.46 at
+typical and fast.
+
+Whole circuit on the extracted core, first attempt
+--------------------------------------------------
+
+The drawn stage is still about 1.7 times slower than the schematic's at code
+16 (85 to 93 against 46 to 61 ps edge spacings at typical). With 14 fF of
+wiring on every ring tap the committed cell's unstarved delay t0 was 152 ps at
+slow, above the 135 ps stage, so no code reached the target. A cell sized for
+the drawn load was tried with the models configuration on the extracted core:
+
+- Switches four times wider (MPC 12, MNC 4.4, MNE 12 um) bring t0 near 68 ps
+  at slow; wider ones gain nothing, because the cell's input (32 fF against
+  7 fF) loads the previous tap. MPC to MNC near 3 to 1 brings rise and fall
+  within 1.1 % at code 16, against 30 to 43 % apart with 1.25.
+- MPS at 40 um in one finger ran about half the current of the same width in
+  fingers, so the starving devices are drawn in fingers near the DAC diode's.
+  Long starving gates kicked the bias lines with their channel charge (1.04 %
+  ripple at typical with 40/0.5 and 18.8/0.8); MPS 25.2/0.18 and MNS 8.8/0.3,
+  with the DAC diodes at the same lengths, gave 0.40 % at fast.
+- The slower ring no longer fitted the ``ring`` bench's windows, which had to
+  be 1.5 times longer, and a stop left a runt that the divider counted until
+  the hold device was 0.6/0.5 and the ring's enable buffer 4/2 um.
+- Lumped on the schematic ring, the 16 to 17 fF that the extraction puts on a
+  chain tap made the ring 26 % slower than the drawn chain (175 against 140 ps
+  at code 7 and typical); 4.2 fF on each ring tap matched them.
+
+With K = 8.83 and a trim resistor of 10.44 um the ring's search ended on codes
+9, 25, 5 and 21 with steps of 4.58, 1.74, 7.33 and 1.80 % (typical, slow,
+fast, slow_hot), and every other ``ring`` row was met. In ``top`` the circuit
+calibrated to codes 9, 25 and 21 at typical, slow and slow_hot and sent BPSK
+at typical (fc 6.66 GHz, swing
+665 mVpp) but drew 5.02 mW. At slow and slow_hot the 180 degree symbols were
+lost (correlation +1, four symbols read wrong, fc 5.75 to 5.94 GHz), and the
+``core`` bench there read the second symbol's windows in reverse lobe order.
+The launch skew rose to 4.6 ps at typical and 7.1 ps at slow_hot, because the
+launch now drives cells with four times the input. Mismatch (``ratio``, slow,
+40 samples) gave 17.6 %. The attempt was not taken into the released design,
+whose whole circuit still simulates the schematic core.
 
 Crossings beyond the locked corners
 -----------------------------------

@@ -15,6 +15,7 @@ set device_gap 0.5
 set column_pitch 0.7
 set channel_pitch 1.0
 set cell_gap 2.0
+set plate_clearance 1.5
 
 proc snap_um {value} {
     global grid
@@ -112,14 +113,39 @@ proc cap_cell {width length} {
     return $key
 }
 
+# substrate tie along the bottom, nwell tie along tap_top, and the nwell
+proc rails {width tap_top nwell_bottom nwell_top} {
+    rect psd 0.2 0.2 [expr {$width - 0.2}] 0.6
+    rect psc 0.3 0.32 [expr {$width - 0.3}] 0.48
+    rect m1 0.25 0.25 [expr {$width - 0.25}] 0.55
+    rect nsd 0.4 [expr {$tap_top - 0.2}] [expr {$width - 0.4}] [expr {$tap_top + 0.2}]
+    rect nsc 0.5 [expr {$tap_top - 0.08}] [expr {$width - 0.5}] [expr {$tap_top + 0.08}]
+    rect m1 0.25 [expr {$tap_top - 0.15}] [expr {$width - 0.25}] [expr {$tap_top + 0.15}]
+    rect nwell 0 $nwell_bottom $width $nwell_top
+}
+
+# lowest row whose spans keep 1 um clear of the span from left to right
+proc free_row {used left right} {
+    set row 0
+    while 1 {
+        set free 1
+        foreach interval $used {
+            lassign $interval other other_left other_right
+            if {$other == $row && $left < $other_right + 1.0 && $right > $other_left - 1.0} { set free 0 }
+        }
+        if {$free} { return $row }
+        incr row
+    }
+}
+
 # A leaf cell is two rows, pmos above and nmos below, with the gate contacts facing each
 # other. Terminals drop on metal2 to a metal3 track of their own channel, one channel
 # for each side of a row, and a net that spans channels or leaves the cell takes a
 # metal4 column near its devices, long enough to reach the cell edges its port is
-# reached from. Mim capacitors are stacked over the devices and reach metal4 columns at
-# the right edge on metal5 and TopMetal1.
+# reached from. Mim capacitors are stacked over the devices right of the inputs and
+# reach metal4 columns at the right edge on metal5 and TopMetal1.
 proc leaf {cell devices capacitors access} {
-    global device device_gap track_pitch column_pitch leaf via_size pad
+    global device device_gap track_pitch column_pitch leaf via_size pad plate_clearance
 
     set elements {}
     foreach item $devices {
@@ -188,58 +214,105 @@ proc leaf {cell devices capacitors access} {
         }
     }
 
-    # vertical plan from the bottom
-    set channel_bottom(0) 1.0
-    set top_of(0) [expr {$channel_bottom(0) + [llength $tracks(0)] * $track_pitch}]
-    set row_bottom(n) [expr {$top_of(0) + 0.5}]
-    set row_top(n) [expr {$row_bottom(n) + $height(n)}]
-    set channel_bottom(1) [expr {$row_top(n) + 0.5}]
-    set top_of(1) [expr {$channel_bottom(1) + [llength $tracks(1)] * $track_pitch}]
-    set channel_bottom(2) [expr {$top_of(1) + 0.6}]
-    set top_of(2) [expr {$channel_bottom(2) + [llength $tracks(2)] * $track_pitch}]
-    set row_bottom(p) [expr {$top_of(2) + 0.5}]
-    set row_top(p) [expr {$row_bottom(p) + $height(p)}]
-    set channel_bottom(3) [expr {$row_top(p) + 0.5}]
-    set top_of(3) [expr {$channel_bottom(3) + [llength $tracks(3)] * $track_pitch}]
-    set tap_top [expr {$top_of(3) + 0.6}]
-    set cell_height [expr {$tap_top + 0.4}]
+    # In a cell with capacitors an input (a port on gates alone) with one gate on a row
+    # joins its column on metal1 beside the row. One with several gates takes the gate
+    # track next to the row: a metal1 bar along the gates put more on a tap load's input.
+    set inputs {}
+    if {[llength $capacitors]} {
+        foreach net $ports {
+            if {$net in {vdd vss nbias pbias}} continue
+            if {[info exists members($net,0)] || [info exists members($net,3)]} continue
+            lappend inputs $net
+        }
+        foreach channel {1 2} {
+            set near {}
+            set kept {}
+            foreach net $tracks($channel) {
+                if {$net ni $inputs} {
+                    lappend kept $net
+                } elseif {[llength $members($net,$channel)] > 1} {
+                    lappend near $net
+                } else {
+                    set stub($net,$channel) 1
+                }
+            }
+            set tracks($channel) [expr {$channel == 1 ? [concat $near $kept] : [concat $kept [lreverse $near]]}]
+        }
+    }
+
+    # one net a track row, but in a cell with capacitors the gate channels share rows
+    # between nets that lie apart, counted from the row of devices outward
     foreach channel {0 1 2 3} {
         set index 0
         foreach net $tracks($channel) {
-            set track_y($net,$channel) [expr {$channel_bottom($channel) + ($index + 0.5) * $track_pitch}]
+            set row_of($net,$channel) $index
             incr index
         }
+        set row_count($channel) $index
+    }
+    if {[llength $capacitors]} {
+        foreach channel {1 2} {
+            set order [expr {$channel == 1 ? $tracks(1) : [lreverse $tracks(2)]}]
+            set used {}
+            set row_count($channel) 0
+            foreach net $order {
+                set xs {}
+                foreach terminal $members($net,$channel) { lappend xs [lindex $terminal 2] }
+                set left [expr {[tcl::mathfunc::min {*}$xs] - 1.5}]
+                set right [expr {[tcl::mathfunc::max {*}$xs] + 1.5}]
+                if {$net in $plates} { set right 1e6 }
+                set row [free_row $used $left $right]
+                lappend used [list $row $left $right]
+                set row_of($net,$channel) $row
+                set row_count($channel) [expr {max($row_count($channel), $row + 1)}]
+            }
+            if {$channel == 2} {
+                foreach net $tracks(2) { set row_of($net,2) [expr {$row_count(2) - 1 - $row_of($net,2)}] }
+            }
+        }
+    }
+
+    # vertical plan from the bottom
+    set channel_bottom(0) 1.0
+    set top_of(0) [expr {$channel_bottom(0) + $row_count(0) * $track_pitch}]
+    set row_bottom(n) [expr {$top_of(0) + 0.5}]
+    set row_top(n) [expr {$row_bottom(n) + $height(n)}]
+    set channel_bottom(1) [expr {$row_top(n) + 0.5}]
+    set top_of(1) [expr {$channel_bottom(1) + $row_count(1) * $track_pitch}]
+    set channel_bottom(2) [expr {$top_of(1) + 0.6}]
+    set top_of(2) [expr {$channel_bottom(2) + $row_count(2) * $track_pitch}]
+    set row_bottom(p) [expr {$top_of(2) + 0.5}]
+    set row_top(p) [expr {$row_bottom(p) + $height(p)}]
+    set channel_bottom(3) [expr {$row_top(p) + 0.5}]
+    set top_of(3) [expr {$channel_bottom(3) + $row_count(3) * $track_pitch}]
+    set tap_top [expr {$top_of(3) + 0.6}]
+    set cell_height [expr {$tap_top + 0.4}]
+    foreach channel {0 1 2 3} {
+        foreach net $tracks($channel) {
+            set track_y($net,$channel) [expr {$channel_bottom($channel) + ($row_of($net,$channel) + 0.5) * $track_pitch}]
+        }
+    }
+    foreach net $inputs {
+        if {[info exists stub($net,1)]} { set stub_y($net,1) [expr {$row_top(n) + 0.3}] }
+        if {[info exists stub($net,2)]} { set stub_y($net,2) [expr {$row_bottom(p) - 0.3}] }
     }
 
     # capacitor nets take metal4 columns at the right edge, clear of the plates, and
     # every other net the nearest free slot over its own devices
     set device_right [expr {max($row_x(p), $row_x(n))}]
-    set column_left [expr {$device_right + 0.6}]
-    set cap_x 0.6
-    set cap_y 1.2
-    foreach item $capacitors {
-        set plate [expr {[lindex $item 1] + 1.2}]
-        set column_left [expr {max($column_left, $cap_x + $plate + 1.0)}]
-    }
     set edge_nets {}
     foreach net $nets {
         if {$linked($net) && [lsearch -exact $plates $net] >= 0} { lappend edge_nets $net }
     }
-    set cell_width [expr {$column_left + [llength $edge_nets] * $column_pitch + 0.4}]
-    set index 0
-    foreach net $edge_nets {
-        set column($net) [expr {$column_left + $index * $column_pitch}]
-        set reach($net) [list 0.1 [expr {$cell_height - 0.1}]]
-        incr index
-    }
     set slots [expr {int(($device_right - 0.6) / $column_pitch) + 1}]
     set taken {}
     foreach net $nets {
-        if {!$linked($net) || [info exists column($net)]} continue
+        if {!$linked($net) || $net in $edge_nets} continue
         set ys {}
         set xs {}
         foreach channel {0 1 2 3} {
             if {[info exists track_y($net,$channel)]} { lappend ys $track_y($net,$channel) }
+            if {[info exists stub_y($net,$channel)]} { lappend ys $stub_y($net,$channel) }
             if {[info exists members($net,$channel)]} {
                 foreach terminal $members($net,$channel) { lappend xs [lindex $terminal 2] }
             }
@@ -256,6 +329,11 @@ proc leaf {cell devices capacitors access} {
         set high [tcl::mathfunc::max {*}$ys]
         set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
         set home [expr {round(($centre - 0.6) / $column_pitch)}]
+
+        # a column for single gates stands at their left
+        if {[info exists stub($net,1)] || [info exists stub($net,2)]} {
+            set home [expr {int(floor(([tcl::mathfunc::min {*}$xs] - 0.6) / $column_pitch))}]
+        }
         set found ""
         for {set step 0} {$step < 2 * $slots && $found eq ""} {incr step} {
             set slot [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
@@ -272,6 +350,52 @@ proc leaf {cell devices capacitors access} {
         lappend taken [list $found $low $high $signal]
         set column($net) [expr {0.6 + $found * $column_pitch}]
         set reach($net) [list $low $high]
+    }
+
+    # shared rows must stay apart once the columns are placed
+    foreach channel {1 2} {
+        foreach net $tracks($channel) {
+            set xs {}
+            foreach terminal $members($net,$channel) { lappend xs [lindex $terminal 2] }
+            if {[info exists column($net)]} { lappend xs $column($net) }
+            if {$net in $edge_nets} { lappend xs 1e6 }
+            foreach other $tracks($channel) {
+                if {$other eq $net || $row_of($other,$channel) != $row_of($net,$channel) || ![info exists span($other)]} continue
+                lassign $span($other) other_left other_right
+                if {[tcl::mathfunc::min {*}$xs] < $other_right + 0.8 && [tcl::mathfunc::max {*}$xs] > $other_left - 0.8} {
+                    error "$cell: $net and $other share a track row"
+                }
+            }
+            set span($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        array unset span
+    }
+
+    # The capacitors start right of the input gates and their columns. Plates and their
+    # metal5 and TopMetal1 runs over them coupled a tap load's input to its mixing nodes
+    # by about 2 fF.
+    set cap_x 0.6
+    set cap_y 1.2
+    foreach net $inputs {
+        set cap_x [expr {max($cap_x, $column($net) + $plate_clearance)}]
+        foreach channel {1 2} {
+            if {![info exists members($net,$channel)]} continue
+            foreach terminal $members($net,$channel) {
+                set cap_x [expr {max($cap_x, [lindex $terminal 2] + $plate_clearance)}]
+            }
+        }
+    }
+    set column_left [expr {$device_right + 0.6}]
+    foreach item $capacitors {
+        set plate [expr {[lindex $item 1] + 1.2}]
+        set column_left [expr {max($column_left, $cap_x + $plate + 1.0)}]
+    }
+    set cell_width [expr {$column_left + [llength $edge_nets] * $column_pitch + 0.4}]
+    set index 0
+    foreach net $edge_nets {
+        set column($net) [expr {$column_left + $index * $column_pitch}]
+        set reach($net) [list 0.1 [expr {$cell_height - 0.1}]]
+        incr index
     }
 
     # devices
@@ -301,6 +425,28 @@ proc leaf {cell devices capacitors access} {
         square via1 $x $via_y $via_size
         wire m2 $x [expr {$via_y - 0.05 * $outward}] $x [expr {$y + 0.05 * ($y > $via_y ? 1 : -1)}]
         square via2 $x $y $via_size
+    }
+
+    # single input gates to their columns
+    foreach net $inputs {
+        foreach channel {1 2} {
+            if {![info exists stub_y($net,$channel)]} continue
+            set y $stub_y($net,$channel)
+            lassign [lindex $members($net,$channel) 0] - - x kind - key origin label_y
+            set from [expr {$row_origin($kind,$origin) + $label_y}]
+            rect m1 [expr {$x - 0.13}] [expr {min($from, $y - 0.13)}] [expr {$x + 0.13}] [expr {max($from, $y + 0.13)}]
+            set left [expr {min($x, $column($net))}]
+            set right [expr {max($x, $column($net))}]
+            foreach terminal $terminals {
+                lassign $terminal other other_channel other_x
+                if {$other_channel == $channel && $other ne $net && $other_x > $left - 0.5 && $other_x < $right + 0.5} {
+                    error "$cell: $net meets a gate of $other"
+                }
+            }
+            wire m1 $left $y $right $y $pad
+            stack $column($net) $y 1 4
+            lappend column_stacks($net) $y
+        }
     }
 
     # capacitors over the devices, the bottom plate run on metal5 to its column and the
@@ -362,13 +508,7 @@ proc leaf {cell devices capacitors access} {
     }
 
     # well ties and the nwell
-    rect psd 0.2 0.2 [expr {$cell_width - 0.2}] 0.6
-    rect psc 0.3 0.32 [expr {$cell_width - 0.3}] 0.48
-    rect m1 0.25 0.25 [expr {$cell_width - 0.25}] 0.55
-    rect nsd 0.4 [expr {$tap_top - 0.2}] [expr {$cell_width - 0.4}] [expr {$tap_top + 0.2}]
-    rect nsc 0.5 [expr {$tap_top - 0.08}] [expr {$cell_width - 0.5}] [expr {$tap_top + 0.08}]
-    rect m1 0.25 [expr {$tap_top - 0.15}] [expr {$cell_width - 0.25}] [expr {$tap_top + 0.15}]
-    rect nwell 0 [expr {$row_bottom(p) - 0.6}] $cell_width [expr {$tap_top + 0.6}]
+    rails $cell_width $tap_top [expr {$row_bottom(p) - 0.6}] [expr {$tap_top + 0.6}]
     stack $column(vss) 0.4 1 4
     stack $column(vdd) $tap_top 1 4
 
@@ -397,15 +537,175 @@ proc delay_devices {nets} {
     return $devices
 }
 
+# The delay cell is drawn by hand, not by the channel leaf: its ports are chain taps,
+# and the channels and columns of the leaf put about 6 fF on in and out. The switches
+# stand one over the other with their gates joined in the gap, so out is one short
+# metal2 strap, and the starving devices sit beside them with their straps on metal2.
+# metal2 and metal3 straps overhang their end vias by an endcap
+proc strap {layer x0 y0 x1 y1} {
+    if {$y0 == $y1} {
+        wire $layer [expr {min($x0, $x1) - 0.05}] $y0 [expr {max($x0, $x1) + 0.05}] $y0
+    } else {
+        wire $layer $x0 [expr {min($y0, $y1) - 0.05}] $x0 [expr {max($y0, $y1) + 0.05}]
+    }
+}
+
+# vias from metal1 to metal4 at one point, with pads small enough for a gate bar
+proc post {x y top} {
+    square m1 $x $y 0.3
+    for {set level 1} {$level < $top} {incr level} { square via$level $x $y 0.2 }
+    for {set level 2} {$level < $top} {incr level} { square m$level $x $y 0.38 }
+}
+
 proc delay_cell {} {
-    leaf delay_cell [delay_devices {
-        mps {source_p pbias vdd}
-        mph {out vdd vdd}
-        mpc {out in source_p}
-        mns {source_n nbias vss}
-        mne {enable_n vdd source_n}
-        mnc {out in enable_n}
-    }] {} {in bottom out bottom nbias both pbias both vdd both vss bottom}
+    global device device_gap leaf delay_sizes
+
+    foreach name {mps mph mpc mns mne mnc} {
+        lassign [dict get $delay_sizes $name] kind width length fingers
+        set side [expr {$kind eq "p" ? "bottom" : "top"}]
+        set key($name) [device_cell $kind $width $length $side $fingers]
+        lassign $device($key($name),box) box_left($name) box_bottom($name) box_right($name) box_top($name)
+    }
+    cellname create delay_cell
+    load delay_cell
+
+    # switches over each other, starving devices to their left
+    set switch_x [expr {max(0.6 - $box_left(mps) + $box_right(mps) + $device_gap - $box_left(mpc),
+        0.6 - $box_left(mns) + $box_right(mns) + $device_gap - $box_left(mne) + $box_right(mne) + $device_gap - $box_left(mnc))}]
+    set x(mpc) $switch_x
+    set x(mnc) $switch_x
+    set x(mps) [expr {0.6 - $box_left(mps)}]
+    set x(mph) [expr {$x(mpc) + $box_right(mpc) + $device_gap - $box_left(mph)}]
+    set x(mne) [expr {$x(mnc) + $box_left(mnc) - $device_gap - $box_right(mne)}]
+    set x(mns) [expr {$x(mne) + $box_left(mne) - $device_gap - $box_right(mns)}]
+
+    # rows: nmos tops aligned under the gap, pmos bottoms over it
+    set n_bottom 1.1
+    set n_top [expr {$n_bottom + max($box_top(mns) - $box_bottom(mns), $box_top(mne) - $box_bottom(mne), $box_top(mnc) - $box_bottom(mnc))}]
+    set p_bottom [expr {$n_top + 1.6}]
+    set p_top [expr {$p_bottom + max($box_top(mps) - $box_bottom(mps), $box_top(mph) - $box_bottom(mph), $box_top(mpc) - $box_bottom(mpc))}]
+    foreach name {mns mne mnc} { set y($name) [expr {$n_top - $box_top($name)}] }
+    foreach name {mps mph mpc} { set y($name) [expr {$p_bottom - $box_bottom($name)}] }
+    set tap_top [expr {$p_top + 0.5}]
+    set height [expr {$tap_top + 0.6}]
+    set width [expr {$x(mph) + $box_right(mph) + 0.6}]
+
+    foreach name {mps mph mpc mns mne mnc} {
+        box values [snap_um $x($name)] [snap_um $y($name)] [snap_um $x($name)] [snap_um $y($name)]
+        getcell $device($key($name),cell) child 0 0
+        set strips($name) {}
+        set gates($name) {}
+        foreach terminal $device($key($name),terminals) {
+            lassign $terminal kind tx ty
+            set point [list [expr {$x($name) + $tx}] [expr {$y($name) + $ty}]]
+            if {$kind eq "G"} { lappend gates($name) $point } else { lappend strips($name) $point }
+        }
+    }
+
+    # supply rails and the nwell
+    rails $width $tap_top [expr {$p_bottom - 0.6}] $height
+
+    # source terminals of the starving devices to the rails, drains on a metal2 strap
+    set strap_p [lindex $strips(mps) 0 1]
+    set strap_n [lindex $strips(mns) 0 1]
+    foreach point $strips(mps) index [lsearch -all $strips(mps) *] {
+        lassign $point px py
+        if {$index % 2} {
+            rect m1 [expr {$px - 0.08}] $py [expr {$px + 0.08}] $tap_top
+        } else {
+            square via1 $px $py 0.2
+        }
+    }
+    foreach point $strips(mns) index [lsearch -all $strips(mns) *] {
+        lassign $point px py
+        if {$index % 2} {
+            rect m1 [expr {$px - 0.08}] 0.4 [expr {$px + 0.08}] $py
+        } else {
+            square via1 $px $py 0.2
+        }
+    }
+
+    # source_p and source_n straps reach the switch next in line
+    lassign [lindex $strips(mpc) 0] mpc_left_x
+    square via1 $mpc_left_x $strap_p 0.2
+    strap m2 [lindex $strips(mps) 0 0] $strap_p $mpc_left_x $strap_p
+    lassign [lindex $strips(mne) 0] mne_left_x mne_left_y
+    square via1 $mne_left_x $strap_n 0.2
+    strap m2 [lindex $strips(mns) 0 0] $strap_n $mne_left_x $strap_n
+
+    # enable_n: the enable switch and the lower switch side by side on metal1
+    lassign [lindex $strips(mne) 1] mne_right_x
+    lassign [lindex $strips(mnc) 0] mnc_left_x
+    set joint_y [expr {$n_top - 1.0}]
+    wire m1 $mne_right_x $joint_y $mnc_left_x $joint_y 0.2
+
+    # out: the two switch drains on one metal2 strap, and the hold device beside
+    lassign [lindex $strips(mpc) 1] out_x out_p_y
+    lassign [lindex $strips(mnc) 1] out_n_x out_n_y
+    square via1 $out_x $out_p_y 0.2
+    square via1 $out_x $out_n_y 0.2
+    strap m2 $out_x $out_n_y $out_x $out_p_y
+    lassign [lindex $strips(mph) 0] hold_x hold_y
+    wire m1 $hold_x $hold_y $hold_x $out_p_y 0.2
+    wire m1 $out_x $out_p_y $hold_x $out_p_y 0.2
+
+    # hold device: gate and source to vdd
+    lassign [lindex $strips(mph) 1] hold_source_x
+    lassign [lindex $gates(mph) 0] hold_gate_x hold_gate_y
+    wire m1 $hold_gate_x $hold_gate_y $hold_source_x $hold_gate_y 0.2
+    rect m1 [expr {$hold_source_x - 0.08}] $hold_gate_y [expr {$hold_source_x + 0.08}] $tap_top
+
+    # in: the switch gates joined across the gap
+    lassign [lindex $gates(mpc) 0] in_x in_p_y
+    lassign [lindex $gates(mnc) 0] in_n_x in_n_y
+    wire m1 $in_x $in_n_y $in_x $in_p_y 0.2
+
+    # bias gates on metal1 bars
+    set first_gate [lindex $gates(mps) 0]
+    wire m1 [lindex $first_gate 0] [lindex $first_gate 1] [lindex $gates(mps) end 0] [lindex $first_gate 1] 0.2
+    set first_gate [lindex $gates(mns) 0]
+    wire m1 [lindex $first_gate 0] [lindex $first_gate 1] [lindex $gates(mns) end 0] [lindex $first_gate 1] 0.2
+
+    # metal4 columns
+    set column(in) [expr {$in_x - 0.6}]
+    set column(out) $out_x
+    set column(vss) 0.35
+    set column(nbias) [lindex $gates(mns) end 0]
+    set column(pbias) [lindex $gates(mps) 0 0]
+    set column(vdd) [expr {$x(mne) + $box_left(mne) - $device_gap / 2.0}]
+
+    set gap_y [expr {($n_top + $p_bottom) / 2.0}]
+    wire m1 $in_x $gap_y $column(in) $gap_y 0.2
+    stack $column(in) $gap_y 1 4
+    wire m4 $column(in) 0.1 $column(in) $gap_y
+    stack $out_x $out_n_y 2 4
+    wire m4 $out_x 0.1 $out_x $out_n_y
+    stack $column(vss) 0.4 1 4
+    wire m4 $column(vss) 0.1 $column(vss) 0.4
+    stack $column(vdd) $tap_top 1 4
+    wire m4 $column(vdd) 0.1 $column(vdd) [expr {$height - 0.1}]
+
+    # bias posts stand in the gap, clear of the contact strips of short fingers
+    set nbias_post [expr {[lindex $gates(mns) end 1] + 0.45}]
+    wire m1 $column(nbias) [lindex $gates(mns) end 1] $column(nbias) $nbias_post 0.2
+    post $column(nbias) $nbias_post 4
+    wire m4 $column(nbias) 0.1 $column(nbias) [expr {$height - 0.1}]
+    set pbias_post [expr {[lindex $gates(mps) 0 1] - 0.45}]
+    wire m1 $column(pbias) [lindex $gates(mps) 0 1] $column(pbias) $pbias_post 0.2
+    post $column(pbias) $pbias_post 4
+    wire m4 $column(pbias) 0.1 $column(pbias) [expr {$height - 0.1}]
+
+    # enable gate to vdd on metal3
+    lassign [lindex $gates(mne) 0] enable_x enable_y
+    set post_y [expr {$n_top + 0.3}]
+    wire m1 $enable_x $enable_y $enable_x $post_y 0.2
+    post $enable_x $post_y 3
+    wire m3 $enable_x $post_y $column(vdd) $post_y 0.3
+    stack $column(vdd) $post_y 3 4
+
+    foreach net {in out vss vdd nbias pbias} { set leaf(delay_cell,column,$net) $column($net) }
+    set leaf(delay_cell,width) $width
+    set leaf(delay_cell,height) $height
 }
 
 # every device of a delay cell tied off, for the ends of a chain row
@@ -492,16 +792,16 @@ proc interpolator {{same 0}} {
         set access {first top second top edge both vdd both vss both}
     }
     leaf $cell [list \
-        [list mps3 p $w_drive_p $l edge square2 vdd] \
-        [list mns3 n $w_drive_n $l edge square2 vss] \
-        [list mps2 p $w_second_p $l square2 square1 vdd] \
-        [list mns2 n $w_second_n $l square2 square1 vss] \
-        [list mps1 p $w_square_p $l square1 mix vdd] \
-        [list mns1 n $w_square_n $l square1 mix vss] \
-        [list mpb p $w_mix_p $l mix second vdd] \
-        [list mnb n $w_mix_n $l mix second vss] \
         [list mpa p $w_mix_p $l mix first vdd] \
         [list mna n $w_mix_n $l mix first vss] \
+        [list mpb p $w_mix_p $l mix second vdd] \
+        [list mnb n $w_mix_n $l mix second vss] \
+        [list mps1 p $w_square_p $l square1 mix vdd] \
+        [list mns1 n $w_square_n $l square1 mix vss] \
+        [list mps2 p $w_second_p $l square2 square1 vdd] \
+        [list mns2 n $w_second_n $l square2 square1 vss] \
+        [list mps3 p $w_drive_p $l edge square2 vdd] \
+        [list mns3 n $w_drive_n $l edge square2 vss] \
     ] [list [list cmix $c_mix $c_mix mix vss]] $access
 }
 
@@ -512,12 +812,12 @@ proc mixer_dummy {level} {
     set c_mix 4
     set l 0.13
     leaf mixer_dummy_$level [list \
-        [list mps1 p $w_square_p $l square mix vdd] \
-        [list mns1 n $w_square_n $l square mix vss] \
-        [list mpb p $w_mix_p $l mix $level vdd] \
-        [list mnb n $w_mix_n $l mix $level vss] \
         [list mpa p $w_mix_p $l mix tap vdd] \
         [list mna n $w_mix_n $l mix tap vss] \
+        [list mpb p $w_mix_p $l mix $level vdd] \
+        [list mnb n $w_mix_n $l mix $level vss] \
+        [list mps1 p $w_square_p $l square mix vdd] \
+        [list mns1 n $w_square_n $l square mix vss] \
     ] [list [list cmix $c_mix $c_mix mix vss]] {tap top vdd both vss both}
 }
 
@@ -544,8 +844,8 @@ proc tap_load {} {
         lappend capacitors [list cmix_$group $c_mix $c_mix mix_$group vss]
     }
 
-    # gates on the tap next to its column, to keep the tap short inside the cell
-    set devices [concat $squarers $held $inputs]
+    # gates on the tap at the left end, clear of the capacitors
+    set devices [concat $inputs $held $squarers]
     leaf tap_load $devices $capacitors {tap bottom vdd both vss bottom}
 }
 
@@ -568,7 +868,7 @@ proc place {cell x y {flip 0}} {
 # as long as its loads need. The bias lines run on TopMetal2 over both chain rows and
 # meet left of them.
 proc pulse_core {name {plan {}}} {
-    global leaf cell_gap channel_pitch pad device
+    global track_stubs leaf cell_gap channel_pitch pad device
 
     # a mirrored interpolator takes its first input from below, and one fed by a
     # single tap takes both inputs from the side of that tap
@@ -683,6 +983,9 @@ proc pulse_core {name {plan {}}} {
 
     # a chain cell whose tap feeds interpolators sits over their centre, and the other
     # cells and the tap loads pack beside it
+    # the lower row is mirrored and its cells meet the channel at the row's top
+    set bias_base(upper) $row_y(upper)
+    set bias_base(lower) [expr {$row_y(lower) + $chain_height - $leaf(delay_cell,height)}]
     set bias_y(nbias) [expr {0.3 * $leaf(delay_cell,height)}]
     set bias_y(pbias) [expr {0.75 * $leaf(delay_cell,height)}]
     foreach side {upper lower} {
@@ -719,20 +1022,22 @@ proc pulse_core {name {plan {}}} {
         set row_right($side) [expr {$cursor + $leaf(delay_dummy,width)}]
         foreach item $cells {
             lassign $item cell cell_x map
-            place $cell $cell_x $y [expr {$side eq "lower"}]
+            set cell_y $y
+            if {$side eq "lower"} { set cell_y [expr {$y + $chain_height - $leaf($cell,height)}] }
+            place $cell $cell_x $cell_y [expr {$side eq "lower"}]
             foreach {port net} [concat $map {vdd vdd vss vss}] {
                 set column_x [expr {$cell_x + $leaf($cell,column,$port)}]
                 if {$side eq "upper"} {
                     wire m4 $column_x [expr {$y + 0.5}] $column_x [expr {$track(upper,$net) - 0.05}]
                 } else {
-                    wire m4 $column_x [expr {$y + $leaf($cell,height) - 0.5}] $column_x [expr {$track(lower,$net) + 0.05}]
+                    wire m4 $column_x [expr {$cell_y + $leaf($cell,height) - 0.5}] $column_x [expr {$track(lower,$net) + 0.05}]
                 }
                 square via3 $column_x $track($side,$net) 0.2
                 lappend connections [list $side $net $column_x]
             }
             if {$cell eq "delay_cell"} {
                 foreach net {nbias pbias} {
-                    drop [expr {$cell_x + $leaf($cell,column,$net)}] [expr {$y + $bias_y($net)}]
+                    drop [expr {$cell_x + $leaf($cell,column,$net)}] [expr {$bias_base($side) + $bias_y($net)}]
                 }
             }
         }
@@ -779,6 +1084,10 @@ proc pulse_core {name {plan {}}} {
         foreach net [expr {$side eq "upper" ? $upper_nets : $lower_nets}] {
             set left [expr {[tcl::mathfunc::min {*}$ends($side,$net)] - 0.05}]
             set right [expr {[tcl::mathfunc::max {*}$ends($side,$net)] + 0.05}]
+            if {[dict exists $track_stubs $side,$net]} {
+                set stub [dict get $track_stubs $side,$net]
+                if {$stub > 0} { set right [expr {$right + $stub}] } else { set left [expr {$left + $stub}] }
+            }
             set track_ends($side,$net) [list $left $right]
             wire m3 $left $track($side,$net) $right $track($side,$net)
         }
@@ -794,7 +1103,7 @@ proc pulse_core {name {plan {}}} {
     set joint_x(pbias) [expr {$joint_x(nbias) - 3.0}]
     foreach net {nbias pbias} {
         foreach side {upper lower} {
-            set line_y [expr {$row_y($side) + $bias_y($net)}]
+            set line_y [expr {$bias_base($side) + $bias_y($net)}]
             wire m7 [expr {$joint_x($net) - 2.5}] $line_y [expr {$row_right($side) + 2.0}] $line_y 2.0
             drop $joint_x($net) $line_y
         }
@@ -807,7 +1116,7 @@ proc pulse_core {name {plan {}}} {
     set cap [cap_cell $size $size]
     foreach net {nbias pbias} side {upper lower} supply {vss vdd} {
         set half [expr {$size / 2.0 + 0.6}]
-        set line_y [expr {$row_y($side) + $bias_y($net)}]
+        set line_y [expr {$bias_base($side) + $bias_y($net)}]
         set line_end [expr {$row_right($side) + 1.0}]
         set centre_x [expr {$line_end + 3.0 + $half}]
         set centre_y $line_y
@@ -825,6 +1134,12 @@ proc pulse_core {name {plan {}}} {
     return [array get track_ends]
 }
 
+# The a side of the launch carries the longer launch wire, the four interpolator
+# inputs of a0 and the heavier pre_a, so the matching b nets get open track stubs
+# that keep the two chains in step. A stub run along the lower channel couples into
+# the b taps, so the launch stub leaves to the left, past the input stage.
+set track_stubs {lower,launch_b -45 lower,pre_b 4 lower,b0 25}
+
 # Nets whose tracks do not overlap share a channel row, the interpolator taps nearest
 # the interpolators, so that risers and the coupling between taps stay short.
 proc channel_rows {spans} {
@@ -836,16 +1151,7 @@ proc channel_rows {spans} {
         set used {}
         foreach net $order {
             lassign [dict get $spans $side,$net] left right
-            set row 0
-            while 1 {
-                set free 1
-                foreach interval $used {
-                    lassign $interval other other_left other_right
-                    if {$other == $row && $left < $other_right + 1.0 && $right > $other_left - 1.0} { set free 0 }
-                }
-                if {$free} break
-                incr row
-            }
+            set row [free_row $used $left $right]
             lappend used [list $row $left $right]
             dict set rows $side,$net $row
         }
