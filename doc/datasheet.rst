@@ -131,7 +131,7 @@ From the ``top`` bench, schematic: supply ramped from zero, ``rst_n`` released
 at 37 ns, calibration, then eight symbols (1 0 1 1 0 0 1 0) at 250 MHz from
 1001 ns, into 60 fF on each pad and 100 ohm in parallel with 4.72 nH and
 118 fF. Ranges run over the eight pulses. Runs of ``signoff sim`` at each
-corner on the released netlists, the same bench that ``.ci/run`` runs.
+corner on the netlists of commit 7f5251f, which the present design keeps, the same bench that ``.ci/run`` runs.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +224,7 @@ Calibration and ring
 --------------------
 
 From the ``ring`` bench (schematic, ``signoff sim`` at each corner on the
-released netlists): the DAC with the ring's five cells and eight chain cells on its bias,
+netlists of commit 7f5251f): the DAC with the ring's five cells and eight chain cells on its bias,
 the two chains switching at 250 MHz, and the ring run for each code. T0 and S
 are the fit of D = T0 + S / units to the 32 window counts, where units is the
 DAC's measured output current scaled to 5 at code 0, and the calibrated code
@@ -324,7 +324,7 @@ Windows at the switch gates
 ---------------------------
 
 From the ``core`` bench (schematic, ``signoff sim`` at each corner on the
-released netlists): the DAC, the core, the crossbar and the driver into the
+netlists of commit 7f5251f): the DAC, the core, the crossbar and the driver into the
 pad load, at the code that the bench's search picks on the chain, for
 ``tx_data`` high and low. The falling-edge residue is the peak-to-peak output
 after a falling edge of ``tx_clk`` over the pulse's, with ``tx_data`` moved 0,
@@ -404,7 +404,8 @@ signoff/pulse_core.toml`` finds no DRC error in the kit's deck and an LVS
 match, and the extraction puts 6.3 to 6.4 fF on the end taps, 10.2 to 13.5 fF
 on the other taps and 19.3 to 19.7 fF on the launches, against the 1.5 fF
 estimated in the schematic. The core's own bench, ``core_edges``, runs on the
-extracted netlist at code 16 (``signoff sim`` at each corner):
+extracted netlist at code 16 (``signoff sim`` at each corner on the layout of
+commit b53c5e0):
 
 .. list-table::
    :header-rows: 1

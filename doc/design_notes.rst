@@ -578,6 +578,14 @@ lower channel instead of out to the left, past the input stage, with the
 ``b0`` stub alone besides, coupled into the b taps and gave 1.34 and 1.46 at
 typical and fast.
 
+Two smaller failures came up on the way. With starving fingers of 0.18 and
+0.3 um the bias vias on the gate bars sat 0.1 um from the contact strips
+(M1.b), so the bias posts stand 0.45 um out in the gap between the rows.
+Probe scripts that sourced the layout script for one cell also wrote the
+core's GDS into ``build/layout``, newer than the script, so ``make`` kept a
+core drawn with other sizes and LVS failed; probes now set ``LAYOUT_DIR`` to
+their own folder.
+
 Whole circuit on the extracted core, first attempt
 --------------------------------------------------
 

@@ -87,7 +87,9 @@ measured figures, by reading and hand calculation, and ran no circuit.
      - The ring takes the drawn cell or its extracted tap capacitances, and K
        and the threshold table are taken from that pair.
      - not done yet: the core is drawn and extracted (``pulse_core``
-       configuration), but the whole circuit still simulates the schematic
+       configuration), and a first attempt with the ring matched to the
+       extracted chain is recorded in the design notes, but the whole circuit
+       still simulates the schematic
        core and ring (pending ``extracted_core_in_models``)
    * - C2
      - With the counted edge of ``ring_div`` undefined, counting rising edges

@@ -608,20 +608,16 @@ proc delay_cell {} {
     # source terminals of the starving devices to the rails, drains on a metal2 strap
     set strap_p [lindex $strips(mps) 0 1]
     set strap_n [lindex $strips(mns) 0 1]
-    foreach point $strips(mps) index [lsearch -all $strips(mps) *] {
-        lassign $point px py
-        if {$index % 2} {
-            rect m1 [expr {$px - 0.08}] $py [expr {$px + 0.08}] $tap_top
-        } else {
-            square via1 $px $py 0.2
-        }
-    }
-    foreach point $strips(mns) index [lsearch -all $strips(mns) *] {
-        lassign $point px py
-        if {$index % 2} {
-            rect m1 [expr {$px - 0.08}] 0.4 [expr {$px + 0.08}] $py
-        } else {
-            square via1 $px $py 0.2
+    foreach name {mps mns} rail [list $tap_top 0.4] {
+        set index 0
+        foreach point $strips($name) {
+            lassign $point px py
+            if {$index % 2} {
+                rect m1 [expr {$px - 0.08}] [expr {min($py, $rail)}] [expr {$px + 0.08}] [expr {max($py, $rail)}]
+            } else {
+                square via1 $px $py 0.2
+            }
+            incr index
         }
     }
 

@@ -37,7 +37,7 @@ This is the second revision. The stage is two lobe widths long, the lobe edges b
 
 ## Results
 
-Every figure below is from schematic netlists with the kit's sg13_lv models, kit junction areas and 1.5 fF estimated on each tap, in `signoff sim` runs of each bench at each corner on the released netlists (bench `top` unless named). The same benches run inside `signoff run signoff/miyupulse.toml` in `.ci/run`. The drawn core is extracted in its own configuration, and its figures are in the datasheet.
+Every figure below is from schematic netlists with the kit's sg13_lv models, kit junction areas and 1.5 fF estimated on each tap, in `signoff sim` runs of each bench at each corner on the netlists of commit 7f5251f, which the present design keeps (bench `top` unless named). The same benches run inside `signoff run signoff/miyupulse.toml` in `.ci/run`. The drawn core is extracted in its own configuration, and its figures are in the datasheet.
 
 | row | limit | typical | slow | fast | slow_hot |
 |---|---|---|---|---|---|
