@@ -10,7 +10,9 @@ Figures below come from ngspice with the kit's sg13_lv models. Each names its
 bench, its corner and whether it is schematic (kit junction areas, 1.5 fF
 estimated on every tap) or extracted (the drawn core after Magic's capacitance
 extraction). The whole circuit is simulated on the schematic, because the
-drawn core is not taken into it yet.
+drawn core is not taken into it yet. With the drawn core in its place, the
+whole circuit fails its centre frequency, lower band edge, BPSK correlation and
+typical power rows.
 
 Ports
 -----
@@ -437,7 +439,9 @@ commit b53c5e0):
 
 At typical and code 16 the extracted edge spacings are 85 to 93 ps against 46
 to 61 ps on the schematic, so the drawn stage is still about 1.7 times slower.
-The whole circuit does not take the drawn core yet. A first attempt with the
+With the drawn core in the whole circuit, the centre frequency and the lower
+-10 dB edge fall below their limits at every corner, every pulse has one
+polarity, and the power at typical is over 5 mW. A first attempt with the
 delay cell sized for the drawn load calibrated and sent BPSK at typical, but
 lost the 180 degree symbols at slow and slow_hot and drew 5.02 mW at typical;
 the design notes give its figures.

@@ -2,7 +2,7 @@
 
 miyupulse is a fifth-derivative Gaussian impulse generator with BPSK for a wireless microcontroller on IHP SG13G2 (sg13_lv MOS only, one supply of 1.08 to 1.32 V, -40 to 85 C). It sends one carrier-free pulse centred near 6.75 GHz for each rising edge of `tx_clk`, with the polarity that `tx_data` selects, into a 100 ohm differential antenna. After every reset it trims its own stage delay: a replica ring built from the same current-starved delay cell is counted against `clk_ref` in a successive-approximation search, and the code that brings the ring to its target also puts the pulse centre on 6.75 GHz.
 
-This is the second revision. The stage is two lobe widths long, the lobe edges between stages come from phase interpolators, one shared 5-bit binary-weighted DAC with a poly-resistor reference biases every delay cell, and the core (chains, interpolators and squarers) is drawn in Magic. Every block is transistors, and the whole circuit calibrates itself and sends BPSK symbols. The behavioural model, the logic's bench and flow, and the extracted core inside the whole circuit are open, and `signoff/pending` lists each open item with its reason and best figure.
+This is the second revision. The stage is two lobe widths long, the lobe edges between stages come from phase interpolators, one shared 5-bit binary-weighted DAC with a poly-resistor reference biases every delay cell, and the core (chains, interpolators and squarers) is drawn in Magic. Every block is transistors. With the schematic core the whole circuit calibrates itself and sends BPSK symbols, and with the drawn core it fails its centre frequency, band, BPSK and power rows. The behavioural model, the logic's bench and flow, and the extracted core inside the whole circuit are open, and `signoff/pending` lists each open item with its reason and best figure.
 
 ## Block diagram
 
@@ -56,7 +56,7 @@ Every figure below is from schematic netlists with the kit's sg13_lv models, kit
 | ring start, ns (`ring`) | 1 | 0.50 | 0.67 | 0.38 | 0.68 |
 | delay step at the calibrated code (`ring`) | 5 % | 4.66 % | 1.02 % | 9.63 % | 0.89 % |
 
-The whole circuit calibrates itself and sends BPSK at every corner with its centre frequency, band, swing, correlation, calibration time and power inside their limits. The mismatch row is missed by far: the interpolators alone give 19.8 % (see the design notes), and the 18.1 % was measured before the present DAC and driver dummies. The delay step at fast is 9.63 %, because the fast corner calibrates near eight units of a binary-weighted DAC. `signoff/pending` gives each open row with its figure. `top` took 24.3 to 26.9 CPU minutes a corner.
+With the schematic core, the whole circuit calibrates itself and sends BPSK at every corner with its centre frequency, band, swing, correlation, calibration time and power inside their limits. With the drawn core in its place it fails. Its centre frequency and lower -10 dB edge fall below their limits at every corner, every pulse has one polarity, so the 180 degree symbols are lost, and the power at typical is over 5 mW. The mismatch row is missed by far: the interpolators alone give 19.8 % (see the design notes), and the 18.1 % was measured before the present DAC and driver dummies. The delay step at fast is 9.63 %, because the fast corner calibrates near eight units of a binary-weighted DAC. `signoff/pending` gives each open row with its figure. `top` took 24.3 to 26.9 CPU minutes a corner.
 
 ## Ports
 
